@@ -1,0 +1,76 @@
+stage-1 residue at 16 levels 30 mV from the sub-ADC thresholds
+
+.include ../spice/control.spice
+.include ../spice/stage1.spice
+
+.param tick = 6.25n
+.param t0 = {5 * tick}
+.csparam tick_value = {tick}
+.csparam half_vdd = {vdd / 2}
+
+* two settling conversions at mid-scale, then level k in conversion k + 2: k even sits 30 mV
+* below the upper threshold of code k, k odd 30 mV above the lower one
+vlevel level 0 pwl(0 0 {t0+10*tick} 0 {t0+10*tick+0.2n} 0 {t0+26*tick} 0 {t0+26*tick+0.2n} -0.555
++ {t0+42*tick} -0.555 {t0+42*tick+0.2n} -0.495 {t0+58*tick} -0.495 {t0+58*tick+0.2n} -0.405
++ {t0+74*tick} -0.405 {t0+74*tick+0.2n} -0.345 {t0+90*tick} -0.345 {t0+90*tick+0.2n} -0.255
++ {t0+106*tick} -0.255 {t0+106*tick+0.2n} -0.195 {t0+122*tick} -0.195 {t0+122*tick+0.2n} -0.105
++ {t0+138*tick} -0.105 {t0+138*tick+0.2n} -0.045 {t0+154*tick} -0.045 {t0+154*tick+0.2n} 0.045
++ {t0+170*tick} 0.045 {t0+170*tick+0.2n} 0.105 {t0+186*tick} 0.105 {t0+186*tick+0.2n} 0.195
++ {t0+202*tick} 0.195 {t0+202*tick+0.2n} 0.255 {t0+218*tick} 0.255 {t0+218*tick+0.2n} 0.345
++ {t0+234*tick} 0.345 {t0+234*tick+0.2n} 0.405 {t0+250*tick} 0.405 {t0+250*tick+0.2n} 0.495
++ {t0+266*tick} 0.495 {t0+266*tick+0.2n} 0.555)
+
+* supply, references and common mode
+vsupply supply_source 0 {vdd}
+rsupply supply_source vdd_ip 1
+vrefp_source vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 10
+vrefn_source vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 10
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+
+* clock, reset and speed through 50 ohm with 200 ps edges
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {tick / 2 - 200p} {tick})
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {4.25 * tick} 0 {4.25 * tick + 200p} {vdd})
+rreset reset_source reset_n 50
+vspeed speed_source 0 {vdd}
+rspeed speed_source speed 50
+vcmp2 cmp2 0 0
+
+vinput_cm input_cm 0 0.6
+einp inp_source input_cm level 0 0.5
+einn inn_source input_cm level 0 -0.5
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+xcontrol clk reset_n speed cmp1 cmp2 track1 sample1 preamp_en latch1 up1[3] up1[2] up1[1] up1[0] dn1[3] dn1[2] dn1[1] dn1[0]
++ opamp_reset amplify track2 sample2 clk2 up2[5] up2[4] up2[3] up2[2] up2[1] up2[0] dn2[5] dn2[4] dn2[3] dn2[2] dn2[1] dn2[0]
++ speed_bias d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd_ip 0 control
+xstage1 vinp vinn resp resn track1 sample1 preamp_en latch1 up1[3] up1[2] up1[1] up1[0] dn1[3] dn1[2] dn1[1] dn1[0]
++ opamp_reset amplify speed_bias cmp1 vrefp vrefn vcm vdd_ip 0 stage1
+* the stage-2 array and its switches load the op-amp; its SAR switches stay at vcm
+xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn vcm vdd_ip 0 stage2_dac
+
+.control
+set num_threads=1
+save v(resp) v(resn) v(level) v(sample2)
+let stop = (5 + 18 * 16) * tick_value
+tran 50p $&stop
+
+* the residue of conversion n is read where sample2 falls in that conversion
+echo "level residue" > residues.txt
+let residue = v(resp) - v(resn)
+let n = 2
+repeat 16
+  let edge = n + 1
+  meas tran sampled when v(sample2)=$&half_vdd fall=$&edge
+  let t_input = sampled - 12 * tick_value
+  meas tran level_now find v(level) at=$&t_input
+  meas tran residue_now find residue at=$&sampled
+  echo "$&level_now $&residue_now" >> residues.txt
+  let n = n + 1
+end
+.endc
+.end

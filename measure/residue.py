@@ -1,0 +1,51 @@
+import os
+import sys
+
+from measure.table import MeasurementError, read_table
+
+STAGE1_GAIN = 4
+HALF_STEP_MV = 37.5
+
+
+def residue_figures(residues_mv):
+    """peak_mv, the largest residue, and decision_error_mv, how far outside its stage-1 interval
+    the worst level was placed, referred to the input through the nominal gain."""
+    if not residues_mv:
+        raise MeasurementError("no residues")
+    peak = max(abs(value) for value in residues_mv)
+    return {"peak_mv": peak, "decision_error_mv": max(0.0, peak / STAGE1_GAIN - HALF_STEP_MV)}
+
+
+def settling_error(fast_mv, slow_mv):
+    """Largest difference between residues read at the normal and at the slowed clock."""
+    if len(fast_mv) != len(slow_mv) or not fast_mv:
+        raise MeasurementError(f"{len(fast_mv)} residues at speed against {len(slow_mv)} slowed")
+    return max(abs(fast - slow) for fast, slow in zip(fast_mv, slow_mv))
+
+
+def main(kind):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if kind == "range":
+        table = read_table(os.path.join(folder, "residues.txt"), ["level", "residue"])
+        if len(table["residue"]) != 16:
+            raise MeasurementError(f"{len(table['residue'])} residues, 16 levels expected")
+        figures = residue_figures([value * 1e3 for value in table["residue"]])
+    elif kind == "settling":
+        fast = read_table(os.path.join(folder, "fast.txt"), ["level", "residue"])
+        slow = read_table(os.path.join(folder, "slow.txt"), ["level", "residue_slow"])
+        if any(abs(a - b) > 1e-3 for a, b in zip(fast["level"], slow["level"])):
+            raise MeasurementError("the slowed run converted other levels")
+        figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]],
+                                              [value * 1e3 for value in slow["residue_slow"]])}
+    else:
+        raise MeasurementError(f"unknown residue figure {kind}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except MeasurementError as error:
+        print(f"residue measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

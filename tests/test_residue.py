@@ -1,0 +1,29 @@
+import pytest
+
+from measure.residue import residue_figures, settling_error
+from measure.table import MeasurementError
+
+
+def test_right_decisions_leave_no_decision_error():
+    figures = residue_figures([30.0, -29.0, 31.0, -30.5])
+    assert figures["peak_mv"] == pytest.approx(31.0)
+    assert figures["decision_error_mv"] == 0
+
+
+def test_wrong_decision_shows_in_both_signs():
+    for residues in ([30.0, -270.0, 29.0], [-30.0, 270.0, 29.0]):
+        figures = residue_figures(residues)
+        assert figures["peak_mv"] == pytest.approx(270.0)
+        assert figures["decision_error_mv"] == pytest.approx(30.0)
+
+
+def test_settling_error_picks_the_worst_either_way():
+    assert settling_error([100.0, -120.0], [100.5, -118.0]) == pytest.approx(2.0)
+    assert settling_error([-118.0, 100.5], [-120.0, 100.0]) == pytest.approx(2.0)
+
+
+def test_empty_or_unequal_input_fails():
+    with pytest.raises(MeasurementError):
+        residue_figures([])
+    with pytest.raises(MeasurementError):
+        settling_error([1.0, 2.0], [1.0])
