@@ -1,0 +1,50 @@
+RTL_SOURCES := rtl/adc_control.sv
+COSIM_SOURCES := $(RTL_SOURCES) rtl/adc_control_cosim.sv
+COSIM_OBJECTS := build/cosim/adc_control_obj_dir
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: rtl-test rtl-lint rtl-phase rtl-converter rtl-reset
+
+cosim: build/cosim/adc_control.so
+
+# vlnggen names the library after its first .v source and exits 0 even when
+# verilation fails, so a .v file includes the sources and the result is
+# checked. The shim maps d_cosim nodes onto the compiled port order, which
+# must stay the one that spice/control.spice lists.
+build/cosim/adc_control.so: $(COSIM_SOURCES) rtl/rtl.mk
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	printf '`include "%s"\n' $(abspath $(COSIM_SOURCES)) > build/cosim/adc_control.v
+	cd build/cosim && ngspice vlnggen -- --top-module adc_control_cosim adc_control.v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+	@ports="$$(cat $(COSIM_OBJECTS)/inputs.h $(COSIM_OBJECTS)/outputs.h $(COSIM_OBJECTS)/inouts.h \
+		| sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' | tr '\n' ' ')"; \
+	test "$$ports" = "inputs,4,0 result,10,0 controls,29,0 " \
+		|| { rm -f $@; echo "cosim port order is now: $$ports"; exit 1; }
+
+rtl-test: rtl-lint rtl-phase rtl-converter rtl-reset
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module adc_control_cosim $(COSIM_SOURCES)
+
+build/rtl/phase_tb.vvp: $(RTL_SOURCES) tests/rtl/phase_checker.sv tests/rtl/phase_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/converter_tb.vvp: $(RTL_SOURCES) tests/rtl/phase_checker.sv tests/rtl/converter_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/reset_tb.vvp: $(RTL_SOURCES) tests/rtl/reset_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+rtl-phase: build/rtl/phase_tb.vvp
+	vvp -n $<
+
+rtl-converter: build/rtl/converter_tb.vvp
+	vvp -n $<
+
+rtl-reset: build/rtl/reset_tb.vvp
+	vvp -n $<
