@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist cosim test signoff clean
+.PHONY: all setup netlist cosim symbols test ramp clean
 
 all: netlist cosim
 
@@ -13,6 +13,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the main job: the whole converter on a ramp at typical, 10 MS/s
+RAMP_RUN := build/signoff/adc.sim.converter_ramp/spec/converter_ramp/tt_speed_1.0
+ramp: setup netlist cosim
+	signoff sim signoff/adc.toml converter_ramp --corner tt --at speed=1
+	python3 -m measure.ramp_plot $(RAMP_RUN)/codes.txt build/ramp_tt.png
+	@echo "plot: build/ramp_tt.png"
+
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: setup netlist cosim
+	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory rtl-test
+	for config in $(CONFIGURATIONS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

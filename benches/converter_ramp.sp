@@ -61,12 +61,13 @@ xconverter vinp vinn clk reset_n speed_pin d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid v
 set num_threads=1
 save v(vdd_ip) i(vsupply) v(level) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xconverter.track1)
 let stop = t0_value + (34 * 16 + 13) * tick_value
-tran 50p $&stop
+tran 0.5n $&stop
 
 * the inputs and reads below assume that conversion 0 starts at t0
-let track_expected = t0_value + 0.5 * tick_value
-meas tran track_rise when v(xconverter.track1)=$&half_vdd rise=1
-let track_offset = abs(track_rise - track_expected)
+let track_expected = t0_value + 4 * tick_value
+let search_from = 4.5 * tick_value
+meas tran track_fall when v(xconverter.track1)=$&half_vdd fall=1 td=$&search_from
+let track_offset = abs(track_fall - track_expected)
 if track_offset > 2 * tick_value
   echo "first conversion starts $&track_offset s away from t0"
   quit 1

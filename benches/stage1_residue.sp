@@ -57,15 +57,15 @@ xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn v
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
 let stop = (5 + 18 * 16) * tick_value
-tran 50p $&stop
+tran 0.5n $&stop
 
-* the residue of conversion n is read where sample2 falls in that conversion
+* the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > residues.txt
 let residue = v(resp) - v(resn)
 let n = 2
 repeat 16
-  let edge = n + 1
-  meas tran sampled when v(sample2)=$&half_vdd fall=$&edge
+  let search_from = (5 + 16 * n + 12) * tick_value
+  meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
   let t_input = sampled - 12 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled

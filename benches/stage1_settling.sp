@@ -52,15 +52,15 @@ set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
 let tick_value = 6.25n
 let stop = (5 + 8 * 16) * tick_value
-tran 50p $&stop
+tran 0.5n $&stop
 
-* the residue of conversion n is read where sample2 falls in that conversion
+* the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > fast.txt
 let residue = v(resp) - v(resn)
 let n = 2
 repeat 6
-  let edge = n + 1
-  meas tran sampled when v(sample2)=$&half_vdd fall=$&edge
+  let search_from = (5 + 16 * n + 12) * tick_value
+  meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
   let t_input = sampled - 12 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled
@@ -73,15 +73,15 @@ alterparam tick = 25n
 reset
 let tick_value = 25n
 let stop = (5 + 8 * 16) * tick_value
-tran 200p $&stop
+tran 0.5n $&stop
 
-* the residue of conversion n is read where sample2 falls in that conversion
+* the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue_slow" > slow.txt
 let residue = v(resp) - v(resn)
 let n = 2
 repeat 6
-  let edge = n + 1
-  meas tran sampled when v(sample2)=$&half_vdd fall=$&edge
+  let search_from = (5 + 16 * n + 12) * tick_value
+  meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
   let t_input = sampled - 12 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled

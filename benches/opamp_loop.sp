@@ -1,0 +1,167 @@
+stage-1 op-amp loop gain in the amplify phase, differential and common mode
+
+.param tick = {25n - 18.75n * speed}
+.csparam tick_value = {tick}
+
+* supply, references and common mode
+vsupply supply_source 0 {vdd}
+rsupply supply_source vdd_ip 1
+vrefp_source vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 10
+vrefn_source vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 10
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+vspeed speed_source 0 {vdd * speed}
+rspeed speed_source speed 50
+
+* phases through 50 ohm, 200 ps edges and the kit's buffers
+* The run starts at tick 12 of a conversion, so time 0 and the operating point of the AC
+* analyses are the amplify state. Each later conversion starts at 4 + 16 k ticks.
+vreset_source reset_s 0 pulse(0 {vdd} {4.5 * tick} 200p 200p {7.5 * tick - 200p} {16 * tick})
+vamplify_source amplify_s 0 pulse({vdd} 0 {4 * tick} 200p 200p {8.5 * tick - 200p} {16 * tick})
+vtrack2_source track2_s 0 pulse({vdd} 0 {4 * tick} 200p 200p {8 * tick - 200p} {16 * tick})
+vsample2_source sample2_s 0 pulse({vdd} 0 {3.5 * tick} 200p 200p {8 * tick - 200p} {16 * tick})
+vtrack1_source track1_s 0 pulse(0 {vdd} {4.5 * tick} 200p 200p {3.5 * tick - 200p} {16 * tick})
+vsample1_source sample1_s 0 pulse(0 {vdd} {4.5 * tick} 200p 200p {3 * tick - 200p} {16 * tick})
+rreset_source reset_s reset_in 50
+ramplify_source amplify_s amplify_in 50
+rtrack2_source track2_s track2_in 50
+rsample2_source sample2_s sample2_in 50
+rtrack1_source track1_s track1_in 50
+rsample1_source sample1_s sample1_in 50
+xbuffer_reset reset reset_in vdd_ip 0 sg13g2_buf_4
+xbuffer_amplify amplify amplify_in vdd_ip 0 sg13g2_buf_4
+xbuffer_track2 track2 track2_in vdd_ip 0 sg13g2_buf_4
+xbuffer_sample2 sample2 sample2_in vdd_ip 0 sg13g2_buf_4
+xbuffer_track1 track1 track1_in vdd_ip 0 sg13g2_buf_4
+xbuffer_sample1 sample1 sample1_in vdd_ip 0 sg13g2_buf_4
+
+* bias, op-amp and its loads; the SAR codes stay at zero, so the residue is zero
+xbias speed iopamp ipreamp vdd_ip 0 bias
+* the preamp's input diode, as in the stage-1 comparator
+xpreamp_diode ipreamp ipreamp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xopamp gate_p gate_n outp outn amplify reset iopamp vcm vdd_ip 0 stage1_opamp
+xdac botp[4] botp[3] botp[2] botp[1] botp[0] botn[4] botn[3] botn[2] botn[1] botn[0] topp topn sump sumn outp outn
++ 0 0 0 0 0 0 0 0 track1 sample1 amplify reset vrefp vrefn vcm vdd_ip 0 stage1_dac
+xstage2 outp outn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn vcm vdd_ip 0 stage2_dac
+
+* loop break at the op-amp inputs (inn is sump, inp is sumn)
+vbreak_n gate_n sump dc 0 ac 0
+vbreak_p gate_p sumn dc 0 ac 0
+iinject_n 0 sump dc 0 ac 0
+iinject_p 0 sumn dc 0 ac 0
+
+* DC paths: each CMFB capacitor and each Cf gets 100 Mohm in series with a source at its voltage.
+* The paths hold the operating points and open 1 ns into the transient, so the switched
+* capacitors run free from their refresh voltage; 1 Tohm would lose to switch leakage at DC.
+vrelease release 0 pwl(0 1 1n 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=100meg roff=1e13
+vhold_fp sump hold_fp dc 0
+shold_fp hold_fp outp release 0 hold_switch
+vhold_fn sumn hold_fn dc 0
+shold_fn hold_fn outn release 0 hold_switch
+vhold_cc1 outp hold_cc1 dc 0.1
+shold_cc1 hold_cc1 xopamp.cmfb release 0 hold_switch
+vhold_cc2 outn hold_cc2 dc 0.1
+shold_cc2 hold_cc2 xopamp.cmfb release 0 hold_switch
+vhold_cs1 xopamp.c1t hold_cs1 dc 0.1
+shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch
+vhold_cs2 xopamp.c2t hold_cs2 dc 0.1
+shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch
+
+* common-mode return ratio of the controlled tail
+* The bench cancels the tail's transconductance above 1 Hz and drives its current instead, so
+* gnull gets the device's gm after the operating point and stays at zero in the transient.
+ecopy cmfb_copy 0 xopamp.cmfb 0 1
+chighpass cmfb_copy cmfb_ac 1u
+rhighpass cmfb_ac 0 1meg
+gnull 0 xopamp.s cmfb_ac 0 0
+itail 0 xopamp.s dc 0 ac 0
+
+.control
+set num_threads=1
+* start the CMFB capacitors at their refresh voltage, vcm less the bias level
+op
+let refresh = v(vcm) - v(iopamp)
+alter vhold_cc1 dc = $&refresh
+alter vhold_cc2 dc = $&refresh
+alter vhold_cs1 dc = $&refresh
+alter vhold_cs2 dc = $&refresh
+
+* switching phases, ending at tick 14 of the second conversion
+let stop = (4 + 16 + 14) * tick_value
+save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) v(cmfb_ac) i(vbreak_n) i(vbreak_p)
+save v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
+tran 50p $&stop
+let last = length(time) - 1
+let cm_transient = (v(outp)[last] + v(outn)[last]) / 2
+set cm_transient = "$&cm_transient"
+let held_fp = v(sump)[last] - v(outp)[last]
+let held_fn = v(sumn)[last] - v(outn)[last]
+let held_cc1 = v(outp)[last] - v(xopamp.cmfb)[last]
+let held_cc2 = v(outn)[last] - v(xopamp.cmfb)[last]
+let held_cs1 = v(xopamp.c1t)[last] - v(xopamp.c1b)[last]
+let held_cs2 = v(xopamp.c2t)[last] - v(xopamp.c2b)[last]
+
+* close both loops at DC with what the transient left on the capacitors
+alter vhold_fp dc = $&held_fp
+alter vhold_fn dc = $&held_fn
+alter vhold_cc1 dc = $&held_cc1
+alter vhold_cc2 dc = $&held_cc2
+alter vhold_cs1 dc = $&held_cs1
+alter vhold_cs2 dc = $&held_cs2
+op
+let cm_op = (v(outp) + v(outn)) / 2
+let tail_gm = @n.xopamp.xmtc.nsg13_lv_nmos[gm]
+set tail_gm = "$&tail_gm"
+let cm_difference = abs(cm_op - $cm_transient)
+echo "cm_transient_v = $cm_transient"
+echo "cm_op_v = $&cm_op"
+if cm_difference > 0.01
+  echo "error: the operating point's output common mode is $&cm_op V against $cm_transient V in the transient"
+  quit 1
+end
+
+* differential loop by Tian's method: voltage injection, then current injection
+alter vbreak_n ac = 0.5
+alter vbreak_p ac = -0.5
+ac dec 20 10 3g
+let gate_difference = v(gate_n) - v(gate_p)
+let return_voltage = -(v(sump) - v(sumn)) / gate_difference
+let opamp_gain = (v(outp) - v(outn)) / (v(gate_p) - v(gate_n))
+set voltage_run = $curplot
+alter vbreak_n ac = 0
+alter vbreak_p ac = 0
+alter iinject_n ac = 0.5
+alter iinject_p ac = -0.5
+ac dec 20 10 3g
+let forward = -(i(vbreak_n) - i(vbreak_p)) / 2
+let return_current = (1 - forward) / forward
+let loop = ({$voltage_run}.return_voltage * return_current - 1) / ({$voltage_run}.return_voltage + return_current + 2)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+let gain_db = db({$voltage_run}.opamp_gain)
+meas ac dc_gain_db find gain_db at=10
+meas ac crossover when loop_db=0
+meas ac crossover_phase find loop_phase when loop_db=0
+let phase_margin_deg = 180 + crossover_phase
+let crossover_mhz = crossover / 1e6
+print phase_margin_deg crossover_mhz
+
+* common-mode loop
+alter iinject_n ac = 0
+alter iinject_p ac = 0
+alter @gnull[gain] = $tail_gm
+alter itail ac = 1
+ac dec 20 1k 3g
+let cm_loop = $tail_gm * v(cmfb_ac)
+let cm_loop_db = db(cm_loop)
+let cm_loop_phase = 180 * cph(cm_loop) / pi
+meas ac cm_crossover when cm_loop_db=0
+meas ac cm_crossover_phase find cm_loop_phase when cm_loop_db=0
+let cm_phase_margin_deg = 180 + cm_crossover_phase
+let cm_crossover_mhz = cm_crossover / 1e6
+print cm_phase_margin_deg cm_crossover_mhz
+.endc
+.end

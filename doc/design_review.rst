@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any design work, and the cases below were found by
+working concrete cases through it. Each row gives the failing case, its severity, the fix taken and
+the test or run of this project that covers it. Where the covering part is not built yet, the row
+says so and names the part.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Op-amp reset release and amplify switches on one edge through separate buffers: 5% of the
+       floating top-plate charge drains to vcm and moves the residue by 15 mV at mid-scale.
+     - serious
+     - The logic releases the reset at the end of tick 7 and closes the amplify switches half a
+       tick later. The array keeps Cf across the op-amp at all times and clears it by shorting it,
+       so no clear and connect pair exists that could overlap.
+     - RTL phase check in ``make rtl-test`` (reset falls at least half a tick before amplify
+       rises), its planted fault ``reset_amplify_swap``, and converter_ramp at every corner.
+   * - R2
+     - The fourth stage-1 latch fired on the edge that also turned the preamp off and joined the
+       top plates to the op-amp.
+     - minor
+     - The preamp stays on until the fourth decision is taken in the middle of tick 8.
+     - RTL phase check (latch pulses only while the preamp is on); stage1_residue. The run with
+       inputs 3 mV from a fourth-bit threshold is not yet made.
+   * - R3
+     - The latency did not follow from the timing table, and D1 had no register to wait for D2.
+     - minor
+     - D1 pipeline register; dout and valid update 24 ticks after the start of a conversion.
+     - RTL converter bench in ``make rtl-test`` checks the 24-tick latency at both speeds.
+   * - R4
+     - The CMFB loop bench pinned its node with 1 Tohm, which leakage overrides at ff_hot and which
+       opens the common-mode loop at DC.
+     - serious
+     - Both loops closed at DC by 100 Mohm in series with the voltage that the preceding transient
+       left on each capacitor; the bench stops when the common modes differ by more than 10 mV.
+     - opamp_loop at every corner and both speeds.
+   * - R5
+     - The CMFB capacitors hold the wrong state after reset, power-up and a speed change.
+     - serious
+     - speed is synchronised and applied at a conversion boundary; valid stays low for 16
+       conversions after reset and after each speed change; benches count conversions after valid.
+     - RTL converter bench checks the blanking; converter_ramp counts after valid. The recorded
+       speed-toggle run at ss_cold is not yet made.
+   * - R6
+     - The redundancy budget left out the op-amp offset, the array's attenuation and the stage-2
+       offset, and levels at the thresholds could not show a decision error.
+     - serious
+     - Budget kept at the residue with design targets for each offset; the 16 levels sit 30 mV from
+       a threshold; decision_error_mv is printed beside peak_mv.
+     - stage1_residue over its 16 samples and the goal on peak_mv. The 200-sample run and the
+       model's offsets wait for the model.
+   * - R7
+     - The op-amp's tightest headroom is at ff, 85 C and 1.08 V with bcs resistors, which no CI
+       corner reaches.
+     - serious
+     - PMOS load and cascode sized for that crossing.
+     - Run of the op-amp at that crossing before the corners close (see the design notes).
+   * - R8
+     - bias_startup could not fail with a dead start-up circuit, because a slow supply ramp seeds
+       the loop through junction capacitance.
+     - serious
+     - A second start from the zero-current state with the supply already up, at both speeds.
+     - Planted fault ``bias_no_startup`` must fail bias_started.
+   * - R9
+     - Amplify settling ran out of time at ss_cold with the real load and feedback factor.
+     - serious
+     - gm of 0.8 mS per input device at ss_cold, phase margin designed at 65 degrees, stage-2
+       bottom plates back at vcm before tracking.
+     - opamp_loop and stage1_settling at ss_cold.
+   * - R10
+     - CI time was undercounted by a factor of seven.
+     - serious
+     - Short benches, the stage-2 array alone as the stage-1 load, mismatch runs first.
+     - The CPU-time table in the README, from the last CI run.
+   * - R11
+     - The power rows see only the transistors, since the logic runs as a model.
+     - minor
+     - The logic's power is to come from the flow's report and be added by a goal.
+     - Not yet: waits for the logic flow.
+   * - R12
+     - The DNL stretch row fails in the worst draw.
+     - minor
+     - Aim at 68 dB and 0.6 mV of settling error.
+     - Not yet: waits for the model's dnl_lsb.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Sixteen evenly spaced ramp levels all give D1 = k with the same residue, so a dead stage 2
+       or a wrong interstage gain leaves the codes on a straight line.
+     - serious
+     - The ramp levels are 64k + 4 (5k mod 16) + 2.5 LSB below full scale, which scatters the
+       residues over the stage-2 range, and the codes are fitted against the applied levels.
+     - converter_ramp; a unit test shows that stage 2 stuck at 64 gives a fit error above 20 LSB.
+   * - S2
+     - residue_range passes with a stage-1 decision error of any size, since a wrong decision at
+       these levels gives about 270 mV against a limit of 300 mV.
+     - serious
+     - A goal holds peak_mv below 150 mV in every sample; the locked row stays.
+     - stage1_residue and its goal.
+   * - S3
+     - Settling was tested at half the residue that the op-amp must settle with a comparator
+       offset inside the redundancy.
+     - serious
+     - stage1_settling adds differential inputs of +635 and -635 mV, whose residues reach about
+       290 mV.
+     - stage1_settling at every corner.
+   * - S4
+     - valid can rise before the bias generator has started, because the generator may take 5 us
+       and the blanking lasts 1.6 us at 10 MS/s.
+     - serious
+     - reset_n must be held low until 5 us after the supply reaches 90%, as the README states; the
+       bias has then started and the 16 blanked conversions settle the CMFB.
+     - bias_startup bounds the start-up at 5 us.
+   * - S5
+     - Model agreement levels at the code centres or 30 mV from the thresholds hide a wrong
+       interstage gain.
+     - serious
+     - The model_agreement bench is to use levels whose residues spread from -140 to +140 mV over
+       several stage-1 codes, with both signs near full scale, compared without fitting.
+     - Not yet: waits for the model.
