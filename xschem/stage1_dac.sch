@@ -1,9 +1,27 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {16 units of 31 fF per side in groups 8, 4, 2, 1 and one fixed unit; Cf of 4 units; every unit its own instance for mismatch} -600 -700 0 0 0.2 0.2 {}
+T {group of 8, p side} 40 290 0 0 0.2 0.2 {}
+T {fixed unit} 840 290 0 0 0.2 0.2 {}
+T {group of 8, n side} 1140 290 0 0 0.2 0.2 {}
+T {Cf, gain 4} 2240 290 0 0 0.2 0.2 {}
+T {3.9 pF, 10 ohm source gives 40 ps} 2740 290 0 0 0.2 0.2 {}
+T {2 pF on vcm} 3140 290 0 0 0.2 0.2 {}
+T {wire load} 3440 290 0 0 0.2 0.2 {}
+T {group of 8: vcm enable = nor(track, up, dn)} 60 1590 0 0 0.2 0.2 {}
+T {0.5 um of PMOS a unit: 375 ohm on 8 units} 1560 1590 0 0 0.2 0.2 {}
+T {vcm by transmission gate, NMOS alone is weak at 0.6 V in ss_cold} 2060 1590 0 0 0.2 0.2 {}
+T {group of 4: vcm enable = nor(track, up, dn)} 60 2090 0 0 0.2 0.2 {}
+T {group of 2: vcm enable = nor(track, up, dn)} 60 2590 0 0 0.2 0.2 {}
+T {group of 1: vcm enable = nor(track, up, dn)} 60 3090 0 0 0.2 0.2 {}
+T {fixed unit at vcm after tracking} 60 3590 0 0 0.2 0.2 {}
+T {top-plate reset, sets the sampling instant} 60 4090 0 0 0.2 0.2 {}
+T {amplify switch, 0.2 ns with the array} 560 4090 0 0 0.2 0.2 {}
+T {clears Cf and closes the op-amp in unity feedback} 60 4590 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=botp[4:0]}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=botn[4:0]}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=topp}
@@ -23,11 +41,9 @@ C {iopin.sym} -600 50 0 0 {name=p16 lab=vrefn}
 C {iopin.sym} -600 80 0 0 {name=p17 lab=vcm}
 C {iopin.sym} -600 110 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -600 140 0 0 {name=p19 lab=vss}
-T {16 units of 31 fF per side in groups 8, 4, 2, 1 and one fixed unit; Cf of 4 units; every unit its own instance for mismatch} -600 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1[7:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 0 270 0 0 {name=l20 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 0 330 0 0 {name=l21 sig_type=std_logic lab=botp[4]}
-T {group of 8, p side} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C2[3:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 200 270 0 0 {name=l22 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 200 330 0 0 {name=l23 sig_type=std_logic lab=botp[3]}
@@ -40,11 +56,9 @@ C {lab_pin.sym} 600 330 0 0 {name=l27 sig_type=std_logic lab=botp[1]}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C5 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 800 270 0 0 {name=l28 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 800 330 0 0 {name=l29 sig_type=std_logic lab=botp[0]}
-T {fixed unit} 840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C6[7:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 1100 270 0 0 {name=l30 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1100 330 0 0 {name=l31 sig_type=std_logic lab=botn[4]}
-T {group of 8, n side} 1140 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=C7[3:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 1300 270 0 0 {name=l32 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1300 330 0 0 {name=l33 sig_type=std_logic lab=botn[3]}
@@ -60,25 +74,21 @@ C {lab_pin.sym} 1900 330 0 0 {name=l39 sig_type=std_logic lab=botn[0]}
 C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=C11[3:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 2200 270 0 0 {name=l40 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 2200 330 0 0 {name=l41 sig_type=std_logic lab=outp}
-T {Cf, gain 4} 2240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C12[3:0] model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 2400 270 0 0 {name=l42 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 2400 330 0 0 {name=l43 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=C13 model=cap_cmim w=51u l=51u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 2700 270 0 0 {name=l44 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 2700 330 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {3.9 pF, 10 ohm source gives 40 ps} 2740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 300 0 0 {name=C14 model=cap_cmim w=51u l=51u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 2900 270 0 0 {name=l46 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2900 330 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3100 300 0 0 {name=C15 model=cap_cmim w=36u l=36u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 3100 270 0 0 {name=l48 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3100 330 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {2 pF on vcm} 3140 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3400 300 0 0 {name=C16 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3400 270 0 0 {name=l50 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 3400 330 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {wire load} 3440 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3550 300 0 0 {name=C17 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3550 270 0 0 {name=l52 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 3550 330 0 0 {name=l53 sig_type=std_logic lab=vss}
@@ -148,7 +158,6 @@ C {lab_pin.sym} -20 1600 0 0 {name=l100 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 1570 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1630 0 0 {name=l102 sig_type=std_logic lab=nor_a3}
 C {lab_pin.sym} 20 1600 0 0 {name=l103 sig_type=std_logic lab=vdd}
-T {group of 8: vcm enable = nor(track, up, dn)} 60 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M201 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1700 0 0 {name=l104 sig_type=std_logic lab=up[3]}
 C {lab_pin.sym} 20 1670 0 0 {name=l105 sig_type=std_logic lab=nor_a3}
@@ -209,7 +218,6 @@ C {lab_pin.sym} 1480 1600 0 0 {name=l148 sig_type=std_logic lab=up_b3}
 C {lab_pin.sym} 1520 1570 0 0 {name=l149 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1520 1630 0 0 {name=l150 sig_type=std_logic lab=botp[4]}
 C {lab_pin.sym} 1520 1600 0 0 {name=l151 sig_type=std_logic lab=vdd}
-T {0.5 um of PMOS a unit: 375 ohm on 8 units} 1560 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1600 0 0 {name=M213 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 1600 0 0 {name=l152 sig_type=std_logic lab=dn[3]}
 C {lab_pin.sym} 1770 1570 0 0 {name=l153 sig_type=std_logic lab=botp[4]}
@@ -220,7 +228,6 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l156 sig_type=std_logic lab=vcm_en3}
 C {lab_pin.sym} 2020 1570 0 0 {name=l157 sig_type=std_logic lab=botp[4]}
 C {lab_pin.sym} 2020 1630 0 0 {name=l158 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 1600 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {vcm by transmission gate, NMOS alone is weak at 0.6 V in ss_cold} 2060 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 1600 0 0 {name=M215 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2230 1600 0 0 {name=l160 sig_type=std_logic lab=vcm_en_b3}
 C {lab_pin.sym} 2270 1570 0 0 {name=l161 sig_type=std_logic lab=vcm}
@@ -251,7 +258,6 @@ C {lab_pin.sym} -20 2100 0 0 {name=l180 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 2070 0 0 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2130 0 0 {name=l182 sig_type=std_logic lab=nor_a2}
 C {lab_pin.sym} 20 2100 0 0 {name=l183 sig_type=std_logic lab=vdd}
-T {group of 4: vcm enable = nor(track, up, dn)} 60 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M221 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2200 0 0 {name=l184 sig_type=std_logic lab=up[2]}
 C {lab_pin.sym} 20 2170 0 0 {name=l185 sig_type=std_logic lab=nor_a2}
@@ -352,7 +358,6 @@ C {lab_pin.sym} -20 2600 0 0 {name=l260 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 2570 0 0 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2630 0 0 {name=l262 sig_type=std_logic lab=nor_a1}
 C {lab_pin.sym} 20 2600 0 0 {name=l263 sig_type=std_logic lab=vdd}
-T {group of 2: vcm enable = nor(track, up, dn)} 60 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=M241 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2700 0 0 {name=l264 sig_type=std_logic lab=up[1]}
 C {lab_pin.sym} 20 2670 0 0 {name=l265 sig_type=std_logic lab=nor_a1}
@@ -453,7 +458,6 @@ C {lab_pin.sym} -20 3100 0 0 {name=l340 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 3070 0 0 {name=l341 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 3130 0 0 {name=l342 sig_type=std_logic lab=nor_a0}
 C {lab_pin.sym} 20 3100 0 0 {name=l343 sig_type=std_logic lab=vdd}
-T {group of 1: vcm enable = nor(track, up, dn)} 60 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=M261 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 3200 0 0 {name=l344 sig_type=std_logic lab=up[0]}
 C {lab_pin.sym} 20 3170 0 0 {name=l345 sig_type=std_logic lab=nor_a0}
@@ -554,7 +558,6 @@ C {lab_pin.sym} -20 3600 0 0 {name=l420 sig_type=std_logic lab=track_b}
 C {lab_pin.sym} 20 3570 0 0 {name=l421 sig_type=std_logic lab=botp[0]}
 C {lab_pin.sym} 20 3630 0 0 {name=l422 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 3600 0 0 {name=l423 sig_type=std_logic lab=vss}
-T {fixed unit at vcm after tracking} 60 3590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 3600 0 0 {name=M281 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 3600 0 0 {name=l424 sig_type=std_logic lab=track}
 C {lab_pin.sym} 270 3570 0 0 {name=l425 sig_type=std_logic lab=vcm}
@@ -575,7 +578,6 @@ C {lab_pin.sym} -20 4100 0 0 {name=l436 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 20 4070 0 0 {name=l437 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 20 4130 0 0 {name=l438 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 4100 0 0 {name=l439 sig_type=std_logic lab=vss}
-T {top-plate reset, sets the sampling instant} 60 4090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 4100 0 0 {name=M285 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 4100 0 0 {name=l440 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 270 4070 0 0 {name=l441 sig_type=std_logic lab=vcm}
@@ -586,7 +588,6 @@ C {lab_pin.sym} 480 4100 0 0 {name=l444 sig_type=std_logic lab=amplify}
 C {lab_pin.sym} 520 4070 0 0 {name=l445 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 520 4130 0 0 {name=l446 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 520 4100 0 0 {name=l447 sig_type=std_logic lab=vss}
-T {amplify switch, 0.2 ns with the array} 560 4090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 4100 0 0 {name=M287 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 4100 0 0 {name=l448 sig_type=std_logic lab=amplify_b}
 C {lab_pin.sym} 770 4070 0 0 {name=l449 sig_type=std_logic lab=sump}
@@ -617,7 +618,6 @@ C {lab_pin.sym} -20 4600 0 0 {name=l468 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 20 4570 0 0 {name=l469 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 4630 0 0 {name=l470 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 4600 0 0 {name=l471 sig_type=std_logic lab=vss}
-T {clears Cf and closes the op-amp in unity feedback} 60 4590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 4600 0 0 {name=M293 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 4600 0 0 {name=l472 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 270 4570 0 0 {name=l473 sig_type=std_logic lab=sump}
