@@ -91,9 +91,11 @@ alter vhold_cs2 dc = $&refresh
 
 * switching phases, ending at tick 14 of the second conversion
 let stop = (4 + 16 + 14) * tick_value
+* ngspice caps its time step at the print step, so the step follows the tick
+let step = tick_value / 100
 save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) v(cmfb_ac) i(vbreak_n) i(vbreak_p)
 save v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
-tran 50p $&stop
+tran $&step $&stop
 let last = length(time) - 1
 let cm_transient = (v(outp)[last] + v(outn)[last]) / 2
 set cm_transient = "$&cm_transient"
