@@ -8,17 +8,23 @@ stage-1 residue at 16 levels 30 mV from the sub-ADC thresholds
 .csparam tick_value = {tick}
 .csparam half_vdd = {vdd / 2}
 
-* two settling conversions at mid-scale, then level k in conversion k + 2: k even sits 30 mV
+* 6 warm-up conversions at a code centre, then level k in conversion k + 6: k even sits 30 mV
 * below the upper threshold of code k, k odd 30 mV above the lower one
-vlevel level 0 pwl(0 0 {t0+10*tick} 0 {t0+10*tick+0.2n} 0 {t0+26*tick} 0 {t0+26*tick+0.2n} -0.555
-+ {t0+42*tick} -0.555 {t0+42*tick+0.2n} -0.495 {t0+58*tick} -0.495 {t0+58*tick+0.2n} -0.405
-+ {t0+74*tick} -0.405 {t0+74*tick+0.2n} -0.345 {t0+90*tick} -0.345 {t0+90*tick+0.2n} -0.255
-+ {t0+106*tick} -0.255 {t0+106*tick+0.2n} -0.195 {t0+122*tick} -0.195 {t0+122*tick+0.2n} -0.105
-+ {t0+138*tick} -0.105 {t0+138*tick+0.2n} -0.045 {t0+154*tick} -0.045 {t0+154*tick+0.2n} 0.045
-+ {t0+170*tick} 0.045 {t0+170*tick+0.2n} 0.105 {t0+186*tick} 0.105 {t0+186*tick+0.2n} 0.195
-+ {t0+202*tick} 0.195 {t0+202*tick+0.2n} 0.255 {t0+218*tick} 0.255 {t0+218*tick+0.2n} 0.345
-+ {t0+234*tick} 0.345 {t0+234*tick+0.2n} 0.405 {t0+250*tick} 0.405 {t0+250*tick+0.2n} 0.495
-+ {t0+266*tick} 0.495 {t0+266*tick+0.2n} 0.555)
+vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
++ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} 0.0375 {t0+42*tick} 0.0375 {t0+42*tick+0.2n} 0.0375
++ {t0+58*tick} 0.0375 {t0+58*tick+0.2n} 0.0375 {t0+74*tick} 0.0375 {t0+74*tick+0.2n} 0.0375
++ {t0+90*tick} 0.0375 {t0+90*tick+0.2n} -0.555 {t0+106*tick} -0.555 {t0+106*tick+0.2n} -0.495
++ {t0+122*tick} -0.495 {t0+122*tick+0.2n} -0.405 {t0+138*tick} -0.405 {t0+138*tick+0.2n} -0.345
++ {t0+154*tick} -0.345 {t0+154*tick+0.2n} -0.255 {t0+170*tick} -0.255 {t0+170*tick+0.2n} -0.195
++ {t0+186*tick} -0.195 {t0+186*tick+0.2n} -0.105 {t0+202*tick} -0.105 {t0+202*tick+0.2n} -0.045
++ {t0+218*tick} -0.045 {t0+218*tick+0.2n} 0.045 {t0+234*tick} 0.045 {t0+234*tick+0.2n} 0.105
++ {t0+250*tick} 0.105 {t0+250*tick+0.2n} 0.195 {t0+266*tick} 0.195 {t0+266*tick+0.2n} 0.255
++ {t0+282*tick} 0.255 {t0+282*tick+0.2n} 0.345 {t0+298*tick} 0.345 {t0+298*tick+0.2n} 0.405
++ {t0+314*tick} 0.405 {t0+314*tick+0.2n} 0.495 {t0+330*tick} 0.495 {t0+330*tick+0.2n} 0.555)
+
+* the CMFB node and the op-amp's inputs and outputs start near their settled values; the
+* warm-up conversions remove what is left, which differs by corner
+.ic v(xstage1.xopamp.cmfb)=0.54 v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
@@ -56,13 +62,13 @@ xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn v
 .control
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
-let stop = (5 + 18 * 16) * tick_value
+let stop = (5 + 22 * 16) * tick_value
 tran 0.5n $&stop
 
 * the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > residues.txt
 let residue = v(resp) - v(resn)
-let n = 2
+let n = 6
 repeat 16
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
