@@ -34,3 +34,91 @@ Start-up without the start-up device at tt
 Core current above target
    Cause: a first 12 kohm source resistor gave 7.8 uA a branch at tt, not 5 uA. Fix: rppd of
    27.5 um, 15 kohm, which gives 5.9 uA a branch (11.8 uA at the op-amp output at speed 1).
+
+Residue error from the preamp's gate charge
+   Cause: the plan turned the stage-1 preamp off in the middle of tick 8, when the top plates are
+   floating and about to join the op-amp. Its input pair then returns gate charge to the top
+   plates, and the differential part follows the top-plate voltage, so it lands in the residue as
+   an error that grows with the residue: residues of 30 mV read 28 and -40 mV at tt. Fix: the
+   preamp is on from tick 3, while the top plates are still held at vcm, to the end of tick 15,
+   after stage 2 has sampled. The same two residues then read 30 and -33 mV with the preamp held
+   on in a scratch run. The preamp now runs 13 ticks of 16 instead of 4.5, about 110 uW more at
+   10 MS/s at tt.
+
+Switches at vcm too weak at ss_cold
+   Cause: a transmission gate at 0.6 V with a 1.08 V supply leaves both devices near threshold at
+   -20 C; the 2 um amplify gate measured 27 kohm at ss_cold, and the 4 um vcm gate of the 8-unit
+   group 3.4 ns with its load, which is more than the tick before the first decision. Fix: vcm
+   gates of 2 um a unit in stage 1 and 0.15 um a unit in stage 2, top-plate reset and amplify
+   gates of 16 um, and stage-2 reference switches doubled.
+
+Stage-1 op-amp
+--------------
+
+Telescopic gain too low
+   Cause: a plain telescopic cascode gave 43 dB, because NMOS gm/gds is only 10 to 20 at 0.15 to
+   0.3 V of drain voltage. Fix: gain boosting on the NMOS cascodes and a large, low-density PMOS
+   side.
+
+Boost amplifier gain
+   Cause: a booster pair at L = 4 um gave only about 25 dB and L = 8 um broke the phase margin.
+   Fix: a wider stacked device on top of the booster pair.
+
+Mirror ratios with unlike fingers
+   Cause: PSP current depends on finger width, and a 240 um device in 16 fingers against a
+   one-finger replica was 26% off. Fix: every ratioed device uses the same finger width.
+
+Zero-current state in the level shifters
+   Cause: shifter current sources biased from the load gate had a zero-current state at ss. Fix:
+   they mirror the cascode-bias diode.
+
+Input pair drain voltage over temperature
+   Cause: the input pair's drain voltage grew with temperature and left the NMOS cascode in triode
+   at ff. Fix: a 0.3/0.18 um reference shifter gives a flat 0.14 to 0.16 V.
+
+Cascode bias at ff
+   Cause: the cascode-bias diode at L = 4 um put 0.29 V across the loads at ff. Fix: 1.2/1.2 um.
+
+Auxiliary mirrors
+   Cause: mirrors at L = 0.5 um from the L = 0.13 um reference collapsed the cascode bias. Fix:
+   every ibias mirror uses L = 0.13 um.
+
+Loop-bench operating point
+   Cause: 1 Tohm holds on the CMFB capacitors lost to gmin and switch leakage, and the gm-cancel
+   source of the common-mode loop broke the first operating point. Fix: 100 Mohm holds that
+   open 1 ns into the transient, and a 1 uF / 1 Mohm high-pass on the cancel source.
+
+Comparators
+-----------
+
+Wrong 1 mV decisions at tt and ff_hot
+   Cause: a NAND output latch driven straight from the latch nodes loaded them unequally with its
+   state. Fix: inverters between, and a NOR output latch.
+
+Preamp tail low at the first decision
+   Cause: with the enable switch in the mirror's source, turning the preamp on pulled the ibias
+   node down 130 mV for about 10 ns. Fix: the switch sits above the mirror.
+
+Slow preamp recovery at ss_cold
+   Cause: loads at L = 0.4 um, chosen against mismatch, recovered too slowly after a 300 mV step.
+   Fix: L = 0.3 um.
+
+Stage-2 offset
+   Cause: minimum-size regenerating devices gave 6.2 mV of offset sigma. Fix: larger regenerating
+   devices and input pair, 3.8 mV.
+
+Logic
+-----
+
+Co-simulation outputs wider than 32 bits
+   Cause: the d_cosim shim of vlnggen handles at most 32 bits a vector, and the logic has 41
+   outputs. Fix: two output vectors, and the cosim target checks their compiled order.
+
+Bracketed node names in XSPICE
+   Cause: an XSPICE port list reads dout[9] as a vector. Fix: each result bridge reaches its pin
+   through a short rppd.
+
+Outputs at the operating point
+   Cause: the compiled model sees no edge while reset_n starts low, so its outputs are low until
+   the first clock edge and only then idle. Fix: none in the logic; the benches start with the
+   rshunt above, and Icarus is unaffected.

@@ -61,21 +61,20 @@ module adc_control (
       rise_amplify <= 1'b0;
     end else begin
       rise_track1  <= next_tick <= 4'd3;
-      rise_preamp  <= next_tick >= 4'd4 && next_tick <= 4'd8;
+      rise_preamp  <= next_tick >= 4'd3;
       rise_sar1    <= next_tick >= 4'd5;
       rise_reset   <= next_tick <= 4'd7;
       rise_amplify <= next_tick >= 4'd8;
     end
 
   // falling-edge phase flops
-  logic fall_track1, fall_sample1, fall_preamp, latch1_enable, fall_reset;
+  logic fall_track1, fall_sample1, latch1_enable, fall_reset;
   logic fall_amplify, fall_sample2, clk2_enable;
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       fall_track1   <= 1'b1;
       fall_sample1  <= 1'b1;
-      fall_preamp   <= 1'b0;
       latch1_enable <= 1'b0;
       fall_reset    <= 1'b1;
       fall_amplify  <= 1'b0;
@@ -84,7 +83,6 @@ module adc_control (
     end else if (running) begin
       fall_track1   <= tick <= 4'd3;
       fall_sample1  <= tick <= 4'd2;
-      fall_preamp   <= tick >= 4'd3 && tick <= 4'd7;
       latch1_enable <= tick >= 4'd4 && tick <= 4'd7;
       fall_reset    <= tick <= 4'd7;
       fall_amplify  <= tick >= 4'd8;
@@ -214,7 +212,10 @@ module adc_control (
   // outputs
   assign track1      = rise_track1 & fall_track1;
   assign sample1     = fall_sample1;
-  assign preamp_en   = rise_preamp & fall_preamp;
+  // The preamp turns on while the top plates are still held at vcm and off once stage 2 has
+  // sampled, because its input pair returns gate charge to the floating top plates when it
+  // switches, and that charge would land in the residue.
+  assign preamp_en   = rise_preamp;
   assign latch1      = clk & latch1_enable;
   assign up1         = up1_decided & {4{rise_sar1}};
   assign dn1         = dn1_decided & {4{rise_sar1}};

@@ -99,7 +99,7 @@ module phase_tb;
       up2_expected[bit_index] = decided && stage2_decisions[bit_index];
       dn2_expected[bit_index] = decided && !stage2_decisions[bit_index];
     end
-    expected = {window(tick_now, half, 1, 8), window(tick_now, half, 1, 7), window(tick_now, half, 8, 17),
+    expected = {window(tick_now, half, 1, 8), window(tick_now, half, 1, 7), window(tick_now, half, 6, 32),
                 (tick_now >= 5 && tick_now <= 8 && half == 0), up1_expected, dn1_expected,
                 window(tick_now, half, 1, 16), window(tick_now, half, 17, 32), window(tick_now, half, 16, 32),
                 window(tick_now, half, 15, 31), (tick_now >= 1 && tick_now <= 7 && half == 0),

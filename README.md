@@ -1,0 +1,93 @@
+# 10-bit SAR-assisted two-stage pipeline ADC on IHP SG13G2
+
+This is the per-column-group converter of an image-sensor readout chip, 10 bits at 10 MS/s, with a
+2.5 MS/s low-power mode, on the 1.2 V sg13_lv devices of IHP SG13G2. Stage 1 samples the 1.2 Vpp
+differential input on a 0.5 pF-per-side cap_cmim array, resolves four bits with a SAR search on the
+same array, and amplifies the residue by 4 in a half-gain MDAC around a gain-boosted telescopic
+op-amp. Stage 2 is a 7-bit SAR that samples the residue on 128 units and switches only 63 of them
+to the references, so its range is half the input range and no second reference pair is needed.
+One bit of redundancy between the stages absorbs stage-1 decision errors, and the logic adds the
+two codes.
+
+Every analog block is an xschem schematic on the kit's devices. The levels above them are
+hand-written SPICE, and the conversion logic is synthesisable SystemVerilog that drives the
+transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_cosim and Verilator.
+
+## Block diagram
+
+```
+ vinp, vinn --> input_switch x2 --> stage1_dac (groups 8 4 2 1 + 1, Cf) --top--> stage1_comparator --+
+                                        | sum, out                                                    |
+ speed --> bias --> op-amp, preamp   stage1_opamp (gain-boosted telescopic, SC-CMFB)                 |
+                                        | residue                                                     v
+                                     stage2_dac (32 16 8 4 2 1 + 65 at vcm) --> stage2_comparator --> |
+                                                                                                      v
+ clk (16 fs), reset_n, speed --> adc_control: phases, both SARs, correction ------------> dout[9:0], valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the project's machines. It runs the
+benches at the specification's corners and mismatch samples and holds every figure to the locked
+limits in `signoff/adc.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that
+ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`, each with its figure and its
+reason, and CI prints that list.
+
+## Use
+
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, xschem,
+Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_ROOT`).
+
+| Command | What it does |
+|---|---|
+| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt, 10 MS/s, prints the codes and writes `build/ramp_tt.png` (about 20 minutes) |
+| `make test` | pytest on the measurement code, the RTL tests, then `signoff run` on every configuration in `signoff/` |
+
+`make netlist` writes the cells' netlists to `build/xschem/`, `make cosim` builds the logic for
+d_cosim, and `make symbols` remakes the xschem symbols from the schematics.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vinp, vinn | in | 0.3 to 0.9 V each, common mode 0.6 V | differential input, 1.2 Vpp full scale |
+| vrefp, vrefn, vcm | in | 0.9, 0.3, 0.6 V | references, decoupled inside the IP |
+| clk | in | 0 to vdd | 16 times the sample rate, 50% duty |
+| reset_n | in | 0 to vdd | active low |
+| speed | in | 0 to vdd | 1 for 10 MS/s, 0 for 2.5 MS/s, taken at a conversion boundary |
+| dout[9:0] | out | 0 to vdd | output code, 512 at zero input |
+| valid | out | 0 to vdd | high while dout holds a code |
+| vdd, vss | supply | 1.08 to 1.32 V | |
+
+One LSB is 1.1719 mV differential. dout and valid update 24 ticks after the start of the
+conversion whose code they carry. valid stays low for 16 conversions after reset and after each
+change of speed, while the CMFB capacitors settle.
+
+reset_n must be held low for at least 5 us after the supply has reached 90% of its value, so
+that the bias generator has started before the blanked conversions begin. It must be held for two
+clock cycles at least and released away from a clock edge. Before speed falls the clock is slowed,
+and speed rises before the clock speeds up.
+
+## Timing
+
+A conversion takes 16 ticks. Stage 1 tracks in ticks 0 to 3, opens its top plates in the middle of
+tick 3 (the sampling instant), and decides at the ends of ticks 4 to 7. The op-amp is reset until
+the end of tick 7 and amplifies from the middle of tick 8 to the end of tick 15, and stage 2 samples
+the residue in the middle of tick 15 and decides it during ticks 0 to 6 of the next conversion.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | the seven leaf cells and their symbols |
+| `spice/` | stage 1, the converter and the logic's co-simulation subcircuit |
+| `rtl/` | adc_control, its d_cosim wrapper and the make fragment that builds it |
+| `benches/` | one ngspice deck a bench |
+| `measure/` | measurement code that the benches run after ngspice |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |
+| `doc/` | design notes and the design-review table |
