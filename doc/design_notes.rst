@@ -122,3 +122,17 @@ Outputs at the operating point
    Cause: the compiled model sees no edge while reset_n starts low, so its outputs are low until
    the first clock edge and only then idle. Fix: none in the logic; the benches start with the
    rshunt above, and Icarus is unaffected.
+
+Open items
+----------
+
+Residue settling at ss_cold and ff_hot
+   Seen: stage1_settling reads 9.47 mV at ss_cold and 9.42 mV at ff_hot against 1.2 mV, and
+   0.82 mV at tt. The widened amplify and top-plate switches added sum-node capacitance, and the
+   loop's crossover fell to 28 MHz at tt and 37 MHz at ss_cold. At ff_hot the 290 mV residues of the
+   +-635 mV inputs push the NMOS cascode towards triode. Not fixed yet; the row is pending.
+
+Converter run at ss_cold
+   Seen: converter_ramp at ss_cold stops at 2.86 us with ngspice's "timestep too small" when the
+   bench runs at reltol 1e-3; the row has no figure there and is pending. The next attempt is the
+   sign-off's reltol of 1e-4 on this bench, which costs about 40% more time points.

@@ -27,7 +27,55 @@ transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no layout is drawn yet) simulated by
+`signoff sim` on this repository's benches on 2026-12-20, at the corners and samples that each row
+names; the model rows have no figure yet. `signoff run` in CI repeats the same runs. The two
+converter_ramp runs at tt were made before the bench set reltol to 1e-3, with the sign-off's 1e-4;
+the ff_hot and ss_cold runs used 1e-3.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| opamp_dc_gain | at least 62 dB | 71.5 dB | ff_hot, speed 1 | met |
+| opamp_phase_margin | at least 60 deg | 90.4 deg | ff_hot, speed 0 | met |
+| cmfb_phase_margin | at least 45 deg | 96.2 deg | ff_hot, speed 0 | met |
+| residue_settling | at most 1.2 mV | 9.47 mV (tt 0.82 mV, ff_hot 9.42 mV) | ss_cold | missed at ss_cold and ff_hot |
+| comparator_offset | sigma at most 10 mV | 2.67 mV over 30 samples | ss_cold | met |
+| residue_range | at most 300 mV | 57.1 mV over 16 samples, no decision error | ss_cold | met |
+| ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB at tt and ff_hot, every code exact | tt, ff_hot | no figure at ss_cold: the run stops at 2.86 us |
+| ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | met |
+| power_10msps | at most 1.1 mW | 0.442 mW | tt | met |
+| power_2p5msps | at most 0.4 mW | 0.125 mW | tt | met |
+| bias_startup_time | at most 5 us | 0.30 us | ss_cold | met |
+| bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | met |
+| logic_reset_unknowns | 0 bits | 0 bits | Icarus, RTL | met |
+| logic_reset_cycles | at least 32 cycles | 112 cycles | Icarus, RTL | met |
+| goal: stage1_residue.peak_mv | below 150 mV | 57.1 mV | ss_cold | met |
+| sndr_10msps, model_agreement, dnl, sndr_2p5msps | | not built | model | pending |
+| logic_bench_*, logic_flow rows | | not built | | pending |
+
+The planted faults are caught: without its start-up device the bias generator stays at
+0.0000008 uA at ss_cold and takes 6.4 us at tt, and swapping the op-amp reset and amplify edges
+fails the RTL phase check 37 times.
+
+![codes against input at tt, 10 MS/s](doc/ramp_tt.png)
+
+The plot shows the 16 codes of the converter_ramp run at tt and 10 MS/s listed above, against the
+ideal code of each level. `measure/ramp_plot.py` made it from that run's codes, and `make ramp`
+makes it anew in `build/`.
+
+Wall time of each single-threaded run in the same runs (CPU time of one core):
+
+| Bench | Runs | Minutes, all runs | Longest run, minutes |
+|---|---|---|---|
+| stage1_residue | 16 | 144 | 9.3 |
+| converter_ramp | 4 | 58 | 21.7 (tt, 10 MS/s) |
+| stage1_settling | 3 | 32 | 11.2 |
+| comparator_offset | 30 | 3.9 | 0.2 |
+| opamp_loop | 6 | 4.6 | 0.9 |
+| bias_startup | 6 | 1.5 | 0.3 |
+
+The whole count is near 245 CPU-minutes before the planted faults, over the plan's aim of 30
+minutes of wall time on 8 cores. CI prints the same table from its own run and its wall time.
 
 ## Sign-off
 
