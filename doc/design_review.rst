@@ -126,7 +126,8 @@ Second review
      - serious
      - stage1_settling adds differential inputs of +635 and -635 mV, whose residues reach about
        290 mV.
-     - stage1_settling at every corner.
+     - stage1_settling at every corner. It reads 0.82 mV at tt and misses at ss_cold and
+       ff_hot (9.47 and 9.42 mV), which the pending list records.
    * - S4
      - valid can rise before the bias generator has started, because the generator may take 5 us
        and the blanking lasts 1.6 us at 10 MS/s.
