@@ -10,10 +10,6 @@ whole converter converting a full-scale ramp of 16 levels
 
 * levels 64k + 4 (5k mod 16) + 2.5 LSB below full scale: a rising ramp whose residues scatter
 * over the whole stage-2 range, so that a dead or mis-scaled stage 2 leaves the fit line
-* The codes need the residue to about 0.2 LSB, which reltol 1e-3 keeps, and it takes 40% fewer
-* time points than the sign-off's 1e-4 on this bench, the longest.
-.option reltol=1e-3
-
 .csparam tick_value = {tick}
 .csparam t0_value = {t0}
 .csparam half_vdd = {vdd / 2}
