@@ -132,7 +132,12 @@ Residue settling at ss_cold and ff_hot
    loop's crossover fell to 28 MHz at tt and 37 MHz at ss_cold. At ff_hot the 290 mV residues of the
    +-635 mV inputs push the NMOS cascode towards triode. Not fixed yet; the row is pending.
 
-Converter run at ss_cold
-   Seen: converter_ramp at ss_cold stops at 2.86 us with ngspice's "timestep too small" when the
-   bench runs at reltol 1e-3; the row has no figure there and is pending. The next attempt is the
-   sign-off's reltol of 1e-4 on this bench, which costs about 40% more time points.
+Converter ramp at ss_cold
+   Seen: converter_ramp at ss_cold reads 2.18 LSB against 1.5. Codes with large residues land up
+   to 2 LSB short, about 6% of the residue, which is the op-amp's unfinished settling above. Not
+   fixed yet; the row is pending with this figure.
+
+Converter bench at reltol 1e-3
+   Cause: to cut the bench's time by 40%, it once ran at reltol 1e-3; ngspice then stopped with
+   "timestep too small" at 8.68 us at tt and 2.5 MS/s and at 2.86 us at ss_cold. Fix: the bench
+   runs at the sign-off's 1e-4, where both runs finish.

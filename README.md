@@ -29,9 +29,9 @@ transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_c
 
 Every figure below is from the schematic netlists (no layout is drawn yet) simulated by
 `signoff sim` on this repository's benches on 2026-12-20, at the corners and samples that each row
-names; the model rows have no figure yet. `signoff run` in CI repeats the same runs. The two
-converter_ramp runs at tt were made before the bench set reltol to 1e-3, with the sign-off's 1e-4;
-the ff_hot and ss_cold runs used 1e-3.
+names; the model rows have no figure yet. `signoff run` in CI repeats the same runs. The
+converter_ramp run at ff_hot was made at reltol 1e-3, the others at the sign-off's 1e-4, which the
+bench now uses.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ the ff_hot and ss_cold runs used 1e-3.
 | residue_settling | at most 1.2 mV | 9.47 mV (tt 0.82 mV, ff_hot 9.42 mV) | ss_cold | missed at ss_cold and ff_hot |
 | comparator_offset | sigma at most 10 mV | 2.67 mV over 30 samples | ss_cold | met |
 | residue_range | at most 300 mV | 57.1 mV over 16 samples, no decision error | ss_cold | met |
-| ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB at tt and ff_hot, every code exact | tt, ff_hot | no figure at ss_cold: the run stops at 2.86 us |
+| ramp_linearity_10msps | at most 1.5 LSB | 2.18 LSB (tt and ff_hot 0.0003 LSB, every code exact) | ss_cold | missed at ss_cold |
 | ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | met |
 | power_10msps | at most 1.1 mW | 0.442 mW | tt | met |
 | power_2p5msps | at most 0.4 mW | 0.125 mW | tt | met |
@@ -68,13 +68,13 @@ Wall time of each single-threaded run in the same runs (CPU time of one core):
 | Bench | Runs | Minutes, all runs | Longest run, minutes |
 |---|---|---|---|
 | stage1_residue | 16 | 144 | 9.3 |
-| converter_ramp | 4 | 58 | 21.7 (tt, 10 MS/s) |
+| converter_ramp | 4 | 66 | 21.7 (tt, 10 MS/s) |
 | stage1_settling | 3 | 32 | 11.2 |
 | comparator_offset | 30 | 3.9 | 0.2 |
 | opamp_loop | 6 | 4.6 | 0.9 |
 | bias_startup | 6 | 1.5 | 0.3 |
 
-The whole count is near 245 CPU-minutes before the planted faults, over the plan's aim of 30
+The whole count is near 250 CPU-minutes before the planted faults, over the plan's aim of 30
 minutes of wall time on 8 cores. CI prints the same table from its own run and its wall time.
 
 ## Sign-off
@@ -92,7 +92,7 @@ Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt, 10 MS/s, prints the codes and writes `build/ramp_tt.png` (about 20 minutes) |
+| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt, 10 MS/s, prints the codes and writes `build/ramp_tt.png` (about 22 minutes on one core) |
 | `make test` | pytest on the measurement code, the RTL tests, then `signoff run` on every configuration in `signoff/` |
 
 `make netlist` writes the cells' netlists to `build/xschem/`, `make cosim` builds the logic for
