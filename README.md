@@ -27,11 +27,9 @@ transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_c
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) simulated by
-`signoff sim` on this repository's benches on 2026-12-20, at the corners and samples that each row
-names; the model rows have no figure yet. `signoff run` in CI repeats the same runs. The
-converter_ramp run at ff_hot was made at reltol 1e-3, the others at the sign-off's 1e-4, which the
-bench now uses.
+Every figure below comes from the schematic netlists (no layout is drawn yet), in the
+`signoff run` of `.ci/run` on a clean clone of this repository on 2026-12-20, which ended in
+SIGNOFF OPEN with every failure on the pending list. The model rows have no figure yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -49,13 +47,14 @@ bench now uses.
 | bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | met |
 | logic_reset_unknowns | 0 bits | 0 bits | Icarus, RTL | met |
 | logic_reset_cycles | at least 32 cycles | 112 cycles | Icarus, RTL | met |
-| goal: stage1_residue.peak_mv | below 150 mV | 57.1 mV | ss_cold | met |
+| goal on residue_range, every sample | below 150 mV | 57.1 mV | ss_cold | met |
 | sndr_10msps, model_agreement, dnl, sndr_2p5msps | | not built | model | pending |
 | logic_bench_*, logic_flow rows | | not built | | pending |
 
-The planted faults are caught: without its start-up device the bias generator stays at
-0.0000008 uA at ss_cold and takes 6.4 us at tt, and swapping the op-amp reset and amplify edges
-fails the RTL phase check 37 times.
+Both planted faults were caught in that run. In runs of the patched copies made while designing,
+the bias generator without its start-up device stayed near zero current at ss_cold (bias_ua of
+8.5e-7 uA) and took 6.4 us to start at tt, and the swapped op-amp reset and amplify edges failed
+the RTL phase check 37 times.
 
 ![codes against input at tt, 10 MS/s](doc/ramp_tt.png)
 
@@ -63,19 +62,20 @@ The plot shows the 16 codes of the converter_ramp run at tt and 10 MS/s listed a
 ideal code of each level. `measure/ramp_plot.py` made it from that run's codes, and `make ramp`
 makes it anew in `build/`.
 
-Wall time of each single-threaded run in the same runs (CPU time of one core):
+Wall time of each single-threaded ngspice run in that CI run, which is the CPU time of one core:
 
-| Bench | Runs | Minutes, all runs | Longest run, minutes |
+| Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1_residue | 16 | 144 | 9.3 |
-| converter_ramp | 4 | 66 | 21.7 (tt, 10 MS/s) |
-| stage1_settling | 3 | 32 | 11.2 |
-| comparator_offset | 30 | 3.9 | 0.2 |
-| opamp_loop | 6 | 4.6 | 0.9 |
-| bias_startup | 6 | 1.5 | 0.3 |
+| stage1_residue | 16 | 131.3 | 8.7 |
+| converter_ramp | 4 | 59.4 | 17.4 |
+| stage1_settling | 3 | 32.7 | 11.0 |
+| opamp_loop | 6 | 5.5 | 1.0 |
+| comparator_offset | 30 | 4.1 | 0.2 |
+| bias_startup | 6 | 0.8 | 0.2 |
+| all | 65 | 233.9 | |
 
-The whole count is near 250 CPU-minutes before the planted faults, over the plan's aim of 30
-minutes of wall time on 8 cores. CI prints the same table from its own run and its wall time.
+The whole CI run took 37 minutes of wall time on 8 cores, against the plan's aim of 30 minutes;
+the planted faults added 12 s. CI prints this table and its wall time at every run.
 
 ## Sign-off
 
