@@ -1,7 +1,12 @@
 Design notes
 ============
 
-Each design failure met while building the converter, with its cause and the fix taken.
+Each design failure met while building the converter, with its cause and the fix taken. Every
+figure here is from the schematic netlists. Figures under the blocks and under Integration come
+from runs made while designing, with `signoff sim` on the project's benches or with scratch
+ngspice decks of the same cells, at the corner that each note names. Figures under Open items
+come from the sign-off run of `.ci/run` on a clean clone on 2026-12-20, and the loop crossovers
+there from `signoff sim opamp_loop` on the same netlists.
 
 Integration
 -----------
@@ -34,6 +39,17 @@ Start-up without the start-up device at tt
 Core current above target
    Cause: a first 12 kohm source resistor gave 7.8 uA a branch at tt, not 5 uA. Fix: rppd of
    27.5 um, 15 kohm, which gives 5.9 uA a branch (11.8 uA at the op-amp output at speed 1).
+
+Cells without a schematic at the extreme corners
+   Cause: the configuration named the cells' netlists only under ``netlist``, and the sign-off
+   asks for ``schematic`` on every row that runs at more than one corner, so opamp_loop,
+   bias_startup, stage1_settling and the converter ramp at ss_cold and ff_hot had no figure in the
+   first CI run. Fix: ``schematic`` names the same xschem netlists.
+
+Goal on the wrong figure
+   Cause: the goal that holds the residue below 150 mV named the bench figure
+   ``stage1_residue.peak_mv``, which a run over mismatch samples does not keep. Fix: the goal
+   bounds ``spec.residue_range``, the row's worst over all samples.
 
 Residue error from the preamp's gate charge
    Cause: the plan turned the stage-1 preamp off in the middle of tick 8, when the top plates are
@@ -127,13 +143,13 @@ Open items
 ----------
 
 Residue settling at ss_cold and ff_hot
-   Seen: stage1_settling reads 9.47 mV at ss_cold and 9.42 mV at ff_hot against 1.2 mV, and
-   0.82 mV at tt. The widened amplify and top-plate switches added sum-node capacitance, and the
+   Seen: in the CI run, stage1_settling reads 9.47 mV at ss_cold and 9.42 mV at ff_hot against
+   1.2 mV, and 0.82 mV at tt. The widened amplify and top-plate switches added sum-node capacitance, and the
    loop's crossover fell to 28 MHz at tt and 37 MHz at ss_cold. At ff_hot the 290 mV residues of the
    +-635 mV inputs push the NMOS cascode towards triode. Not fixed yet; the row is pending.
 
 Converter ramp at ss_cold
-   Seen: converter_ramp at ss_cold reads 2.18 LSB against 1.5. Codes with large residues land up
+   Seen: in the CI run, converter_ramp at ss_cold reads 2.18 LSB against 1.5. Codes with large residues land up
    to 2 LSB short, about 6% of the residue, which is the op-amp's unfinished settling above. Not
    fixed yet; the row is pending with this figure.
 

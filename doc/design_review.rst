@@ -118,7 +118,8 @@ Second review
      - residue_range passes with a stage-1 decision error of any size, since a wrong decision at
        these levels gives about 270 mV against a limit of 300 mV.
      - serious
-     - A goal holds peak_mv below 150 mV in every sample; the locked row stays.
+     - A goal holds the residue_range figure, the worst peak_mv over the samples, below 150 mV;
+       the locked row stays.
      - stage1_residue and its goal.
    * - S3
      - Settling was tested at half the residue that the op-amp must settle with a comparator
@@ -126,8 +127,9 @@ Second review
      - serious
      - stage1_settling adds differential inputs of +635 and -635 mV, whose residues reach about
        290 mV.
-     - stage1_settling at every corner. It reads 0.82 mV at tt and misses at ss_cold and
-       ff_hot (9.47 and 9.42 mV), which the pending list records.
+     - stage1_settling at every corner. In the CI run of 2026-12-20 (schematic) it reads
+       0.82 mV at tt and misses at ss_cold and ff_hot (9.47 and 9.42 mV), which the pending
+       list records.
    * - S4
      - valid can rise before the bias generator has started, because the generator may take 5 us
        and the blanking lasts 1.6 us at 10 MS/s.
