@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim symbols test ramp clean
+.PHONY: all setup netlist cosim symbols test ramp clean offsets speed-toggle crossings
 
 all: netlist cosim
 
@@ -17,18 +17,31 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) xschem/xschemrc
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# the main job: the whole converter on a ramp at typical, 10 MS/s
-RAMP_RUN := build/signoff/adc.sim.converter_ramp/spec/converter_ramp/tt_speed_1.0
+# the main job: the whole converter on a ramp at typical, both speeds
+# Both speeds run, because `--at speed=1` would also judge the 2.5 MS/s rows on the 10 MS/s run.
+RAMP_RUNS := build/signoff/adc.sim.converter_ramp/spec/converter_ramp
 ramp: setup netlist cosim
-	signoff sim signoff/adc.toml converter_ramp --corner tt --at speed=1
-	python3 -m measure.ramp_plot $(RAMP_RUN)/codes.txt build/ramp_tt.png
-	@echo "plot: build/ramp_tt.png"
+	signoff sim signoff/adc.toml converter_ramp --corner tt -j 2
+	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_1.0/codes.txt build/ramp_tt_10msps.png
+	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_0.0/codes.txt build/ramp_tt_2p5msps.png
+	@echo "plots: build/ramp_tt_10msps.png build/ramp_tt_2p5msps.png"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: setup netlist cosim
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
 	for config in $(CONFIGURATIONS); do signoff run $$config || exit 1; done
+
+# recorded runs outside sign-off, results in doc/recorded_runs.rst
+RECORD_CORES ?= 4
+offsets: setup netlist
+	signoff sim records/records.toml comparator_offset stage2_offset --corner tt,ss_cold,ff_hot -j $(RECORD_CORES)
+
+speed-toggle: setup netlist cosim
+	signoff sim records/records.toml speed_toggle --corner ss_cold
+
+crossings: setup netlist
+	signoff sim records/crossings.toml opamp_loop opamp_alone comparator_offset stage2_offset bias_startup -j $(RECORD_CORES)
 
 clean:
 	rm -rf build
