@@ -3,6 +3,11 @@ import pytest
 from measure.linefit import fit_error, ramp_codes
 from measure.table import MeasurementError
 
+LSB_V = 1.2 / 1024
+# the converter bench's levels: 64k + 4 (5k mod 16) + 2.5 LSB from the bottom of the range
+RAMP_CODES = [64 * k + 4 * ((5 * k) % 16) + 2 for k in range(16)]
+RAMP_LEVELS = [(code + 0.5 - 512) * LSB_V for code in RAMP_CODES]
+
 
 def test_straight_line_fits_exactly():
     levels = [0.01 * k for k in range(16)]
@@ -13,8 +18,8 @@ def test_one_code_off_by_known_amount():
     levels = list(range(16))
     codes = [64 * k + 32 for k in range(16)]
     codes[5] += 4
-    # the fit moves by 4/16 at the mean and not at all in slope for a point at the mean's side:
-    # exact answer from the normal equations
+    # the fitted line takes 4/16 of the step at the mean level and turns by 4 (5 - 7.5) / spread,
+    # so at its own level the point keeps 4 less the sum of both
     error = fit_error(levels, codes)
     mean = 7.5
     spread = sum((k - mean) ** 2 for k in levels)
@@ -23,25 +28,35 @@ def test_one_code_off_by_known_amount():
     assert 3 < error < 4
 
 
-def test_worst_in_both_signs_and_orders():
+def test_low_code_counts_as_much_as_a_high_one():
     levels = list(range(16))
-    up = [64 * k for k in range(16)]
-    down = list(up)
-    up[3] += 6
-    up[12] -= 2
-    down[3] -= 2
-    down[12] += 6
-    assert fit_error(levels, up) == pytest.approx(fit_error(levels[::-1], up[::-1]))
-    assert fit_error(levels, up) > 5
-    assert fit_error(levels, down) > 5
+    for step in (6, -6):
+        codes = [64 * k for k in range(16)]
+        codes[3] += step
+        assert fit_error(levels, codes) == pytest.approx(6 - 6 / 16 - 6 * 4.5 ** 2 / 340)
+
+
+def test_worst_of_two_unequal_deviations_in_both_orders():
+    levels = list(range(16))
+    early = [64 * k for k in range(16)]
+    late = list(early)
+    early[2] += 6
+    early[13] += 2
+    late[2] += 2
+    late[13] += 6
+    # each line is found from the normal equations with both deviations in
+    for codes, big, small in ((early, 2, 13), (late, 13, 2)):
+        mean_code = sum(codes) / 16
+        slope = sum((k - 7.5) * (code - mean_code) for k, code in zip(levels, codes)) / 340
+        expected = abs(codes[big] - (mean_code + slope * (big - 7.5)))
+        assert fit_error(levels, codes) == pytest.approx(expected)
+        assert fit_error(levels, codes) > 5
 
 
 def test_dead_stage2_shows_against_scattered_levels():
     # stage 2 stuck at 64: codes fall on the stage-1 grid while the levels scatter inside each code
-    lsb = 1.2 / 1024
-    levels = [(64 * k + 4 * ((5 * k) % 16) + 2) * lsb - 0.6 for k in range(16)]
     codes = [64 * k + 32 for k in range(16)]
-    assert fit_error(levels, codes) > 20
+    assert fit_error(RAMP_LEVELS, codes) > 20
 
 
 def test_short_or_garbled_input_fails():

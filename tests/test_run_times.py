@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from tools.run_times import bench_times, run_seconds
+from tools.run_times import bench_times, main, run_seconds
 
 
 def make_run(folder, seconds):
@@ -33,3 +33,13 @@ def test_run_without_log_is_left_out(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench_times(tmp_path / "spec")
+
+
+def test_table_gives_wall_minutes(tmp_path, capsys):
+    make_run(tmp_path / "converter_ramp" / "a", 600)
+    make_run(tmp_path / "converter_ramp" / "b", 1200)
+    main(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "| Bench | Runs | Wall minutes, summed | Longest run, minutes |"
+    assert "CPU" not in lines[0]
+    assert lines[2] == "| converter_ramp | 2 | 30.0 | 20.0 |"

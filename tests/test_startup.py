@@ -22,6 +22,12 @@ def test_settle_time_known_step():
     assert settle_time(time, [0, 0.5, 1.2, 1.0, 1.0], 1.0, 0.05) == 3
 
 
+def test_settle_time_takes_the_last_exit_from_the_band():
+    # the trace enters the band at 1, leaves it at 2 and settles at 3
+    assert settle_time([0, 1, 2, 3, 4], [0, 0.97, 0.5, 1, 1], 1, 0.05) == 3
+    assert settle_time([0, 1, 2, 3, 4], [0, 1.03, 1.5, 1, 1], 1, 0.05) == 3
+
+
 def test_settle_time_never():
     assert settle_time([0, 1, 2], [0, 0, 0.5], 1.0, 0.05) is None
 

@@ -30,7 +30,7 @@ def main(spec_folder):
     table = bench_times(spec_folder)
     if not table:
         raise FileNotFoundError(f"{spec_folder}: no bench runs")
-    print("| Bench | Runs | CPU minutes | Longest run, minutes |")
+    print("| Bench | Runs | Wall minutes, summed | Longest run, minutes |")
     print("|---|---|---|---|")
     for bench, (runs, total, longest) in table.items():
         print(f"| {bench} | {runs} | {total / 60:.1f} | {longest / 60:.1f} |")
