@@ -63,14 +63,21 @@ tran 0.5n $&stop
 * the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > fast.txt
 let residue = v(resp) - v(resn)
+let previous = 0
 let n = 6
 repeat 6
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
+  * a failed search keeps the last instant, so an instant that does not advance stops the run
+  if sampled < previous + 8 * tick_value
+    echo "error: conversion $&n read at $&sampled s, not after $&previous s"
+    quit 1
+  end
   let t_input = sampled - 12 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled
   echo "$&level_now $&residue_now" >> fast.txt
+  let previous = sampled
   let n = n + 1
 end
 
@@ -84,14 +91,21 @@ tran 0.5n $&stop
 * the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue_slow" > slow.txt
 let residue = v(resp) - v(resn)
+let previous = 0
 let n = 6
 repeat 6
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
+  * a failed search keeps the last instant, so an instant that does not advance stops the run
+  if sampled < previous + 8 * tick_value
+    echo "error: conversion $&n read at $&sampled s, not after $&previous s"
+    quit 1
+  end
   let t_input = sampled - 12 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled
   echo "$&level_now $&residue_now" >> slow.txt
+  let previous = sampled
   let n = n + 1
 end
 .endc

@@ -5,6 +5,11 @@ from measure.table import MeasurementError, read_table
 
 STAGE1_GAIN = 4
 HALF_STEP_MV = 37.5
+# input levels as the decks program them, in volts
+RANGE_LEVELS = [-0.555, -0.495, -0.405, -0.345, -0.255, -0.195, -0.105, -0.045,
+                0.045, 0.105, 0.195, 0.255, 0.345, 0.405, 0.495, 0.555]
+SETTLING_LEVELS = [0.635, -0.635, 0.08, -0.08, 0.295, -0.295]
+LEVEL_TOLERANCE_V = 1e-3
 
 
 def residue_figures(residues_mv):
@@ -14,6 +19,16 @@ def residue_figures(residues_mv):
         raise MeasurementError("no residues")
     peak = max(abs(value) for value in residues_mv)
     return {"peak_mv": peak, "decision_error_mv": max(0.0, peak / STAGE1_GAIN - HALF_STEP_MV)}
+
+
+def check_levels(read, programmed):
+    """Fails unless the deck read each programmed level in order, so that a failed read, which
+    repeats the last conversion's values, gives no figure."""
+    if len(read) != len(programmed):
+        raise MeasurementError(f"{len(read)} conversions, {len(programmed)} levels programmed")
+    for number, (level, expected) in enumerate(zip(read, programmed)):
+        if abs(level - expected) > LEVEL_TOLERANCE_V:
+            raise MeasurementError(f"conversion {number} read level {level:.4g} V, {expected:.4g} V programmed")
 
 
 def settling_error(fast_mv, slow_mv):
@@ -27,14 +42,13 @@ def main(kind):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if kind == "range":
         table = read_table(os.path.join(folder, "residues.txt"), ["level", "residue"])
-        if len(table["residue"]) != 16:
-            raise MeasurementError(f"{len(table['residue'])} residues, 16 levels expected")
+        check_levels(table["level"], RANGE_LEVELS)
         figures = residue_figures([value * 1e3 for value in table["residue"]])
     elif kind == "settling":
         fast = read_table(os.path.join(folder, "fast.txt"), ["level", "residue"])
         slow = read_table(os.path.join(folder, "slow.txt"), ["level", "residue_slow"])
-        if any(abs(a - b) > 1e-3 for a, b in zip(fast["level"], slow["level"])):
-            raise MeasurementError("the slowed run converted other levels")
+        check_levels(fast["level"], SETTLING_LEVELS)
+        check_levels(slow["level"], SETTLING_LEVELS)
         figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]],
                                               [value * 1e3 for value in slow["residue_slow"]])}
     else:

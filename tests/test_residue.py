@@ -1,6 +1,6 @@
 import pytest
 
-from measure.residue import residue_figures, settling_error
+from measure.residue import RANGE_LEVELS, SETTLING_LEVELS, check_levels, residue_figures, settling_error
 from measure.table import MeasurementError
 
 
@@ -27,3 +27,25 @@ def test_empty_or_unequal_input_fails():
         residue_figures([])
     with pytest.raises(MeasurementError):
         settling_error([1.0, 2.0], [1.0])
+
+
+def test_levels_read_as_programmed_pass():
+    check_levels(list(RANGE_LEVELS), RANGE_LEVELS)
+    check_levels([level + 0.0004 for level in SETTLING_LEVELS], SETTLING_LEVELS)
+
+
+def test_repeated_conversion_fails():
+    # a failed read repeats the previous conversion's level and residue
+    read = list(RANGE_LEVELS)
+    read[7] = read[6]
+    with pytest.raises(MeasurementError, match="conversion 7"):
+        check_levels(read, RANGE_LEVELS)
+    with pytest.raises(MeasurementError, match="15 conversions"):
+        check_levels(RANGE_LEVELS[:15], RANGE_LEVELS)
+
+
+def test_swapped_levels_fail():
+    read = list(SETTLING_LEVELS)
+    read[0], read[1] = read[1], read[0]
+    with pytest.raises(MeasurementError, match="conversion 0"):
+        check_levels(read, SETTLING_LEVELS)
