@@ -1,4 +1,4 @@
-stage-1 residue settling against the same conversions at a clock four times slower
+stage-1 residue settling against its final value, from the same conversions at a clock sixteen times slower
 
 .include ../spice/control.spice
 .include ../spice/stage1.spice
@@ -81,30 +81,31 @@ repeat 6
   let n = n + 1
 end
 
-* same conversions with the clock slowed four times, the op-amp still at full current
-alterparam tick = 25n
+* same conversions with the clock slowed sixteen times, the op-amp still at full current: 700 ns
+* of amplify, where the residue is also read 350 ns before its end to show that it is final
+alterparam tick = 100n
 reset
-let tick_value = 25n
+let tick_value = 100n
 let stop = (5 + 12 * 16) * tick_value
-tran 0.5n $&stop
+tran 2n $&stop
 
-* the residue of conversion n is read where sample2 next falls after its tick 12
-echo "level residue_slow" > slow.txt
+echo "level residue_slow residue_half" > slow.txt
 let residue = v(resp) - v(resn)
 let previous = 0
 let n = 6
 repeat 6
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
-  * a failed search keeps the last instant, so an instant that does not advance stops the run
   if sampled < previous + 8 * tick_value
-    echo "error: conversion $&n read at $&sampled s, not after $&previous s"
+    echo "error: slowed conversion $&n read at $&sampled s, not after $&previous s"
     quit 1
   end
   let t_input = sampled - 12 * tick_value
+  let t_half = sampled - 3.5 * tick_value
   meas tran level_now find v(level) at=$&t_input
   meas tran residue_now find residue at=$&sampled
-  echo "$&level_now $&residue_now" >> slow.txt
+  meas tran residue_half find residue at=$&t_half
+  echo "$&level_now $&residue_now $&residue_half" >> slow.txt
   let previous = sampled
   let n = n + 1
 end

@@ -10,6 +10,8 @@ RANGE_LEVELS = [-0.555, -0.495, -0.405, -0.345, -0.255, -0.195, -0.105, -0.045,
                 0.045, 0.105, 0.195, 0.255, 0.345, 0.405, 0.495, 0.555]
 SETTLING_LEVELS = [0.635, -0.635, 0.08, -0.08, 0.295, -0.295]
 LEVEL_TOLERANCE_V = 1e-3
+# a tenth of the 1.2 mV settling limit: a reference that moves more is not final
+REFERENCE_DRIFT_MV = 0.12
 
 
 def residue_figures(residues_mv):
@@ -31,6 +33,18 @@ def check_levels(read, programmed):
             raise MeasurementError(f"conversion {number} read level {level:.4g} V, {expected:.4g} V programmed")
 
 
+def reference_drift(final_mv, half_mv):
+    """Largest move of the slowed residue over the second half of its amplify phase; fails when
+    the reference is not final."""
+    if len(final_mv) != len(half_mv) or not final_mv:
+        raise MeasurementError(f"{len(final_mv)} final residues against {len(half_mv)} halfway")
+    drift = max(abs(final - half) for final, half in zip(final_mv, half_mv))
+    if drift > REFERENCE_DRIFT_MV:
+        raise MeasurementError(f"the slowed residue still moves {drift:.3g} mV in the second half of "
+                               f"amplify, more than {REFERENCE_DRIFT_MV} mV: the reference is not final")
+    return drift
+
+
 def settling_error(fast_mv, slow_mv):
     """Largest difference between residues read at the normal and at the slowed clock."""
     if len(fast_mv) != len(slow_mv) or not fast_mv:
@@ -46,11 +60,13 @@ def main(kind):
         figures = residue_figures([value * 1e3 for value in table["residue"]])
     elif kind == "settling":
         fast = read_table(os.path.join(folder, "fast.txt"), ["level", "residue"])
-        slow = read_table(os.path.join(folder, "slow.txt"), ["level", "residue_slow"])
+        slow = read_table(os.path.join(folder, "slow.txt"), ["level", "residue_slow", "residue_half"])
         check_levels(fast["level"], SETTLING_LEVELS)
         check_levels(slow["level"], SETTLING_LEVELS)
-        figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]],
-                                              [value * 1e3 for value in slow["residue_slow"]])}
+        final = [value * 1e3 for value in slow["residue_slow"]]
+        drift = reference_drift(final, [value * 1e3 for value in slow["residue_half"]])
+        figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]], final),
+                   "reference_drift_mv": drift}
     else:
         raise MeasurementError(f"unknown residue figure {kind}")
     for name, value in figures.items():

@@ -1,6 +1,7 @@
 import pytest
 
-from measure.residue import RANGE_LEVELS, SETTLING_LEVELS, check_levels, residue_figures, settling_error
+from measure.residue import (RANGE_LEVELS, SETTLING_LEVELS, check_levels, reference_drift,
+                             residue_figures, settling_error)
 from measure.table import MeasurementError
 
 
@@ -49,3 +50,18 @@ def test_swapped_levels_fail():
     read[0], read[1] = read[1], read[0]
     with pytest.raises(MeasurementError, match="conversion 0"):
         check_levels(read, SETTLING_LEVELS)
+
+
+def test_final_reference_passes_with_its_drift():
+    assert reference_drift([100.0, -120.0], [100.05, -120.1]) == pytest.approx(0.1)
+    assert reference_drift([-120.0, 100.0], [-120.1, 100.05]) == pytest.approx(0.1)
+
+
+def test_reference_that_still_moves_fails():
+    # 1.5 mV over the second half of amplify, as a slow tail at ff_hot would leave
+    with pytest.raises(MeasurementError, match="not final"):
+        reference_drift([100.0, -120.0], [100.0, -121.5])
+    with pytest.raises(MeasurementError, match="not final"):
+        reference_drift([-120.0, 100.0], [-120.0, 99.85])
+    with pytest.raises(MeasurementError):
+        reference_drift([1.0], [])
