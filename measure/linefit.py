@@ -5,8 +5,13 @@ import sys
 from measure.table import MeasurementError, read_table
 
 
-def fit_error(levels, codes):
-    """Largest distance of a code from the least-squares line through (level, code), in codes."""
+LSB_V = 1.2 / 1024
+# a level (c + 0.5 - 512) LSB from zero is the middle of code c's step
+MID_SCALE_CODE = 511.5
+
+
+def line_fit(levels, codes):
+    """Least-squares line through (level, code): (slope in codes a volt, code at zero, residuals)."""
     if len(levels) != len(codes):
         raise MeasurementError(f"{len(levels)} levels against {len(codes)} codes")
     if len(levels) < 3:
@@ -20,7 +25,23 @@ def fit_error(levels, codes):
     if spread == 0:
         raise MeasurementError("all levels are equal")
     slope = sum((level - mean_level) * (code - mean_code) for level, code in zip(levels, codes)) / spread
-    return max(abs(code - (mean_code + slope * (level - mean_level))) for level, code in zip(levels, codes))
+    residuals = [code - (mean_code + slope * (level - mean_level)) for level, code in zip(levels, codes)]
+    return slope, mean_code - slope * mean_level, residuals
+
+
+def fit_error(levels, codes):
+    """Largest distance of a code from the least-squares line through (level, code), in codes."""
+    return max(abs(residual) for residual in line_fit(levels, codes)[2])
+
+
+def ramp_figures(levels, codes):
+    """fit_error_lsb, gain (codes a nominal LSB, 1 when ideal) and offset_lsb (fitted code at zero
+    input less the ideal one). A converter whose codes do not rise with the input has no figures."""
+    slope, code_at_zero, residuals = line_fit(levels, codes)
+    if slope <= 0:
+        raise MeasurementError(f"the codes do not rise with the input (slope {slope * LSB_V:.3g} codes a LSB)")
+    return {"fit_error_lsb": max(abs(residual) for residual in residuals), "gain": slope * LSB_V,
+            "offset_lsb": code_at_zero - MID_SCALE_CODE}
 
 
 def ramp_codes(table, conversions):
@@ -38,7 +59,8 @@ def main():
     levels, codes = ramp_codes(table, 16)
     for level, code in zip(levels, codes):
         print(f"level {level * 1e3:8.2f} mV  code {code:5.0f}", file=sys.stderr)
-    print(f"fit_error_lsb = {fit_error(levels, codes):.4g}")
+    for name, value in ramp_figures(levels, codes).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

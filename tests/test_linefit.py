@@ -1,9 +1,8 @@
 import pytest
 
-from measure.linefit import fit_error, ramp_codes
+from measure.linefit import LSB_V, fit_error, ramp_codes, ramp_figures
 from measure.table import MeasurementError
 
-LSB_V = 1.2 / 1024
 # the converter bench's levels: 64k + 4 (5k mod 16) + 2.5 LSB from the bottom of the range
 RAMP_CODES = [64 * k + 4 * ((5 * k) % 16) + 2 for k in range(16)]
 RAMP_LEVELS = [(code + 0.5 - 512) * LSB_V for code in RAMP_CODES]
@@ -57,6 +56,30 @@ def test_dead_stage2_shows_against_scattered_levels():
     # stage 2 stuck at 64: codes fall on the stage-1 grid while the levels scatter inside each code
     codes = [64 * k + 32 for k in range(16)]
     assert fit_error(RAMP_LEVELS, codes) > 20
+
+
+def test_ideal_ramp_has_unit_gain_and_no_offset():
+    figures = ramp_figures(RAMP_LEVELS, RAMP_CODES)
+    assert figures["fit_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain"] == pytest.approx(1)
+    assert figures["offset_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_half_gain_and_known_offset():
+    half = ramp_figures(RAMP_LEVELS, [512 + (code - 512) / 2 for code in RAMP_CODES])
+    assert half["fit_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert half["gain"] == pytest.approx(0.5)
+    high = ramp_figures(RAMP_LEVELS, [code + 20 for code in RAMP_CODES])
+    low = ramp_figures(RAMP_LEVELS, [code - 20 for code in RAMP_CODES])
+    assert high["offset_lsb"] == pytest.approx(20)
+    assert low["offset_lsb"] == pytest.approx(-20)
+
+
+def test_dead_or_inverted_converter_has_no_figures():
+    for codes in ([0] * 16, [512] * 16, [1023 - code for code in RAMP_CODES]):
+        assert fit_error(RAMP_LEVELS, codes) == pytest.approx(0, abs=1e-9)
+        with pytest.raises(MeasurementError, match="do not rise"):
+            ramp_figures(RAMP_LEVELS, codes)
 
 
 def test_short_or_garbled_input_fails():
