@@ -18,6 +18,25 @@ RAIL_MARGIN_V = 0.02
 NOT_DEVICES = {"cparasitic"}
 
 
+def netlist_text(path, depth=4):
+    """A netlist file with its .include files written in, each found beside the file that names it."""
+    path = os.path.abspath(path)
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    lines = []
+    with open(path) as stream:
+        for line in stream.read().splitlines():
+            words = line.split(maxsplit=1)
+            if words and words[0].lower() == ".include":
+                if depth == 0 or len(words) < 2:
+                    raise MeasurementError(f"{path}: cannot follow '{line}'")
+                named = os.path.join(os.path.dirname(path), words[1].strip().strip("\"'"))
+                lines.append(netlist_text(named, depth - 1))
+            else:
+                lines.append(line)
+    return "\n".join(lines)
+
+
 def subcircuit(text, name):
     """Ports and devices of one .subckt: (ports, [(device, model, pins)]), continuation lines joined."""
     lines = []
@@ -141,11 +160,9 @@ def worst_stress(table, devices, placed, held=HELD_S, margin=RAIL_MARGIN_V):
 
 def main(deck_path, cell):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    cells_path = os.path.join(folder, "cells.spice")
-    if not os.path.isfile(cells_path) or not os.path.isfile(deck_path):
-        raise MeasurementError(f"{cells_path} or {deck_path}: no such file")
-    with open(cells_path) as stream:
-        ports, devices = subcircuit(stream.read(), cell)
+    ports, devices = subcircuit(netlist_text(os.path.join(folder, "cells.spice")), cell)
+    if not os.path.isfile(deck_path):
+        raise MeasurementError(f"{deck_path}: no such file")
     with open(deck_path) as stream:
         placed = instances(stream.read(), cell, ports)
     supplies = [column(instance, connections, "vdd") for instance, connections in placed.items()]

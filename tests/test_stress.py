@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.stress import instances, subcircuit, traces_needed, worst_stress
+from measure.stress import instances, netlist_text, subcircuit, traces_needed, worst_stress
 from measure.table import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -92,6 +92,14 @@ def test_boosted_node_counts_above_vdd_while_taken_at_vss_below_it():
     assert value == pytest.approx(2.0) and device == "xm2"
     table["v(xinputp.gate)"][4] = table["v(xinputp.gate)"][5] = 0.6
     assert worst_stress(table, devices, where)[0] == pytest.approx(1.2)
+
+
+def test_included_netlist_is_read(tmp_path):
+    ports, devices = subcircuit(netlist_text(CASES / "stress_include.spice"), "input_switch")
+    assert ports == placed()[0] and len(devices) == 4
+    (tmp_path / "cells.spice").write_text('.include "missing.spice"\n')
+    with pytest.raises(MeasurementError, match="no such file"):
+        netlist_text(tmp_path / "cells.spice")
 
 
 def test_wire_load_is_not_a_device():
