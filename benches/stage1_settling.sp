@@ -60,7 +60,8 @@ let tick_value = 6.25n
 let stop = (5 + 12 * 16) * tick_value
 tran 0.5n $&stop
 
-* the residue of conversion n is read where sample2 next falls after its tick 12
+* the residue of conversion n is read 0.5 ns before sample2 next falls after its tick 12: the
+* edge itself kicks the output by about 1 mV within 0.1 ns of its middle
 echo "level residue" > fast.txt
 let residue = v(resp) - v(resn)
 let previous = 0
@@ -74,15 +75,16 @@ repeat 6
     quit 1
   end
   let t_input = sampled - 12 * tick_value
+  let t_read = sampled - 0.5n
   meas tran level_now find v(level) at=$&t_input
-  meas tran residue_now find residue at=$&sampled
+  meas tran residue_now find residue at=$&t_read
   echo "$&level_now $&residue_now" >> fast.txt
   let previous = sampled
   let n = n + 1
 end
 
 * same conversions with the clock slowed sixteen times, the op-amp still at full current: 700 ns
-* of amplify, where the residue is also read 350 ns before its end to show that it is final
+* of amplify, where the residue is also read 350 ns earlier to show that it is final
 alterparam tick = 100n
 reset
 let tick_value = 100n
@@ -101,9 +103,10 @@ repeat 6
     quit 1
   end
   let t_input = sampled - 12 * tick_value
-  let t_half = sampled - 3.5 * tick_value
+  let t_read = sampled - 0.5n
+  let t_half = t_read - 3.5 * tick_value
   meas tran level_now find v(level) at=$&t_input
-  meas tran residue_now find residue at=$&sampled
+  meas tran residue_now find residue at=$&t_read
   meas tran residue_half find residue at=$&t_half
   echo "$&level_now $&residue_now $&residue_half" >> slow.txt
   let previous = sampled
