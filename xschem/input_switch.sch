@@ -13,7 +13,7 @@ T {group of 2} 2460 1560 0 0 0.2 0.2 {}
 T {group of 4} 2060 1560 0 0 0.2 0.2 {}
 T {group of 8 units, tracking time constant near 40 ps; body on base, so no body effect} 1660 1560 0 0 0.2 0.2 {}
 T {gate wiring to the five switches} 1260 1560 0 0 0.2 0.2 {}
-T {isolated p-well on base for every NMOS whose gate is boosted: vin in track, vss in hold} 860 1560 0 0 0.2 0.2 {}
+T {junction of the isolated p-well on base, holding every NMOS whose gate is boosted, to its deep n-well on vdd: about 40 fF for an 8 um square box, as a wire load because the kit's isolbox model stops the operating point of the stage-1 benches} 860 1560 0 0 0.2 0.2 {}
 T {holds gate_low at vdd in track} 460 1560 0 0 0.2 0.2 {}
 T {discharges gate 0.4 ns into hold, once base has taken it down to about vdd} 60 1560 0 0 0.2 0.2 {}
 T {protects M8: gate_low sits at vdd in track} 2860 1060 0 0 0.2 0.2 {}
@@ -165,35 +165,34 @@ C {lab_pin.sym} 380 1500 0 0 {name=l97 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 420 1470 0 0 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1530 0 0 {name=l99 sig_type=std_logic lab=gate_low}
 C {lab_pin.sym} 420 1500 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/isolbox.sym} 800 1500 0 0 {name=D1 model=isolbox w=8u l=8u spiceprefix=X}
-C {lab_pin.sym} 800 1440 0 0 {name=l101 sig_type=std_logic lab=base}
-C {lab_pin.sym} 800 1500 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 1560 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C4 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l101 sig_type=std_logic lab=base}
+C {lab_pin.sym} 800 1530 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l104 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1200 1530 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1470 0 0 {name=l103 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1200 1530 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1500 0 0 {name=l106 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1620 1470 0 0 {name=l107 sig_type=std_logic lab=bot[4]}
-C {lab_pin.sym} 1620 1530 0 0 {name=l108 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1620 1500 0 0 {name=l109 sig_type=std_logic lab=base}
+C {lab_pin.sym} 1580 1500 0 0 {name=l105 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1470 0 0 {name=l106 sig_type=std_logic lab=bot[4]}
+C {lab_pin.sym} 1620 1530 0 0 {name=l107 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1620 1500 0 0 {name=l108 sig_type=std_logic lab=base}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1500 0 0 {name=l110 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2020 1470 0 0 {name=l111 sig_type=std_logic lab=bot[3]}
-C {lab_pin.sym} 2020 1530 0 0 {name=l112 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2020 1500 0 0 {name=l113 sig_type=std_logic lab=base}
+C {lab_pin.sym} 1980 1500 0 0 {name=l109 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2020 1470 0 0 {name=l110 sig_type=std_logic lab=bot[3]}
+C {lab_pin.sym} 2020 1530 0 0 {name=l111 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2020 1500 0 0 {name=l112 sig_type=std_logic lab=base}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 1500 0 0 {name=l114 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2420 1470 0 0 {name=l115 sig_type=std_logic lab=bot[2]}
-C {lab_pin.sym} 2420 1530 0 0 {name=l116 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2420 1500 0 0 {name=l117 sig_type=std_logic lab=base}
+C {lab_pin.sym} 2380 1500 0 0 {name=l113 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2420 1470 0 0 {name=l114 sig_type=std_logic lab=bot[2]}
+C {lab_pin.sym} 2420 1530 0 0 {name=l115 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2420 1500 0 0 {name=l116 sig_type=std_logic lab=base}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1500 0 0 {name=l118 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2820 1470 0 0 {name=l119 sig_type=std_logic lab=bot[1]}
-C {lab_pin.sym} 2820 1530 0 0 {name=l120 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2820 1500 0 0 {name=l121 sig_type=std_logic lab=base}
+C {lab_pin.sym} 2780 1500 0 0 {name=l117 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2820 1470 0 0 {name=l118 sig_type=std_logic lab=bot[1]}
+C {lab_pin.sym} 2820 1530 0 0 {name=l119 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2820 1500 0 0 {name=l120 sig_type=std_logic lab=base}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 20 1970 0 0 {name=l123 sig_type=std_logic lab=bot[0]}
-C {lab_pin.sym} 20 2030 0 0 {name=l124 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 2000 0 0 {name=l125 sig_type=std_logic lab=base}
+C {lab_pin.sym} -20 2000 0 0 {name=l121 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 1970 0 0 {name=l122 sig_type=std_logic lab=bot[0]}
+C {lab_pin.sym} 20 2030 0 0 {name=l123 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 20 2000 0 0 {name=l124 sig_type=std_logic lab=base}
