@@ -30,6 +30,12 @@ rtrack2_source track2_s track2_in 50
 rsample2_source sample2_s sample2_in 50
 rtrack1_source track1_s track1_in 50
 rsample1_source sample1_s sample1_in 50
+* the two-unit group moves to the references at one amplify edge only, a 300 mV residue step;
+* step_at puts it after the end of the first transient until the step runs move it to conversion 0
+.param step_at = 44.5
+vstep_source step_s 0 pulse(0 {vdd} {step_at * tick} 200p 200p {7.5 * tick - 200p} {1000 * tick})
+rstep_source step_s step_in 50
+xbuffer_step step step_in vdd_ip 0 sg13g2_buf_4
 xbuffer_reset reset reset_in vdd_ip 0 sg13g2_buf_4
 xbuffer_amplify amplify amplify_in vdd_ip 0 sg13g2_buf_4
 xbuffer_track2 track2 track2_in vdd_ip 0 sg13g2_buf_4
@@ -43,8 +49,15 @@ xbias speed iopamp ipreamp vdd_ip 0 bias
 xpreamp_diode ipreamp ipreamp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xopamp gate_p gate_n outp outn amplify reset iopamp vcm vdd_ip 0 stage1_opamp
 xdac botp[4] botp[3] botp[2] botp[1] botp[0] botn[4] botn[3] botn[2] botn[1] botn[0] topp topn sump sumn outp outn
-+ 0 0 0 0 0 0 0 0 track1 sample1 amplify reset vrefp vrefn vcm vdd_ip 0 stage1_dac
++ 0 0 step 0 0 0 0 0 track1 sample1 amplify reset vrefp vrefn vcm vdd_ip 0 stage1_dac
 xstage2 outp outn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn vcm vdd_ip 0 stage2_dac
+
+* booster loops: current into the cascode gates, and capacitors that hold the boosters' inputs
+* for the open-loop run only
+ibooster_a 0 xopamp.gna dc 0 ac 0
+ibooster_b 0 xopamp.gnb dc 0 ac 0
+cbooster_open_a xopamp.xsa 0 1e-15
+cbooster_open_b xopamp.xsb 0 1e-15
 
 * loop break at the op-amp inputs (inn is sump, inp is sumn)
 vbreak_n gate_n sump dc 0 ac 0
@@ -94,7 +107,7 @@ let stop = (4 + 16 + 14) * tick_value
 * ngspice caps its time step at the print step, so the step follows the tick
 let step = tick_value / 100
 save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) v(cmfb_ac) i(vbreak_n) i(vbreak_p)
-save v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
+save v(xopamp.gna) v(xopamp.gnb) v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
 tran $&step $&stop
 let last = length(time) - 1
 let cm_transient = (v(outp)[last] + v(outn)[last]) / 2
@@ -113,6 +126,12 @@ alter vhold_cc1 dc = $&held_cc1
 alter vhold_cc2 dc = $&held_cc2
 alter vhold_cs1 dc = $&held_cs1
 alter vhold_cs2 dc = $&held_cs2
+set held_fp_value = "$&held_fp"
+set held_fn_value = "$&held_fn"
+set held_cc1_value = "$&held_cc1"
+set held_cc2_value = "$&held_cc2"
+set held_cs1_value = "$&held_cs1"
+set held_cs2_value = "$&held_cs2"
 op
 let cm_op = (v(outp) + v(outn)) / 2
 let tail_gm = @n.xopamp.xmtc.nsg13_lv_nmos[gm]
@@ -151,6 +170,34 @@ let phase_margin_deg = 180 + crossover_phase
 let crossover_mhz = crossover / 1e6
 print phase_margin_deg crossover_mhz
 
+* booster loops by Blackman's formula: the impedance at the cascode gates with the boosters'
+* inputs held at AC ground, against the impedance with the loops closed
+* Holding the follower outputs also puts the followers' gate capacitance on the cascode sources,
+* which moves the booster phase by about one degree near its crossover.
+alter iinject_n ac = 0
+alter iinject_p ac = 0
+alter ibooster_a ac = 0.5
+alter ibooster_b ac = -0.5
+alter cbooster_open_a c = 1
+alter cbooster_open_b c = 1
+ac dec 20 1meg 10g
+let impedance_open = v(xopamp.gna) - v(xopamp.gnb)
+set open_run = $curplot
+alter cbooster_open_a c = 1e-15
+alter cbooster_open_b c = 1e-15
+ac dec 20 1meg 10g
+let impedance_closed = v(xopamp.gna) - v(xopamp.gnb)
+let booster_loop = {$open_run}.impedance_open / impedance_closed - 1
+let booster_loop_db = db(booster_loop)
+let booster_loop_phase = 180 * cph(booster_loop) / pi
+meas ac booster_crossover when booster_loop_db=0
+meas ac booster_crossover_phase find booster_loop_phase when booster_loop_db=0
+let booster_phase_margin_deg = 180 + booster_crossover_phase
+let booster_crossover_mhz = booster_crossover / 1e6
+print booster_phase_margin_deg booster_crossover_mhz
+alter ibooster_a ac = 0
+alter ibooster_b ac = 0
+
 * common-mode loop
 alter iinject_n ac = 0
 alter iinject_p ac = 0
@@ -165,5 +212,42 @@ meas ac cm_crossover_phase find cm_loop_phase when cm_loop_db=0
 let cm_phase_margin_deg = 180 + cm_crossover_phase
 let cm_crossover_mhz = cm_crossover / 1e6
 print cm_phase_margin_deg cm_crossover_mhz
+
+* residue step of conversion 0 at the end of amplify, against the same step with the clock four
+* times slower; reset restores the netlist's hold voltages, so they are set again
+set fast_tick = "$&tick_value"
+let slow_tick = 4 * tick_value
+set slow_tick = "$&slow_tick"
+alterparam step_at = 12.5
+reset
+alter vhold_fp dc = $held_fp_value
+alter vhold_fn dc = $held_fn_value
+alter vhold_cc1 dc = $held_cc1_value
+alter vhold_cc2 dc = $held_cc2_value
+alter vhold_cs1 dc = $held_cs1_value
+alter vhold_cs2 dc = $held_cs2_value
+let stop = 20 * $fast_tick
+let step = $fast_tick / 50
+tran $&step $&stop
+let residue = v(outp) - v(outn)
+let t_end = 19.5 * $fast_tick
+meas tran residue_fast find residue at=$&t_end
+set residue_fast_value = "$&residue_fast"
+alterparam tick = $slow_tick
+reset
+alter vhold_fp dc = $held_fp_value
+alter vhold_fn dc = $held_fn_value
+alter vhold_cc1 dc = $held_cc1_value
+alter vhold_cc2 dc = $held_cc2_value
+alter vhold_cs1 dc = $held_cs1_value
+alter vhold_cs2 dc = $held_cs2_value
+let stop = 20 * $slow_tick
+let step = $slow_tick / 50
+tran $&step $&stop
+let residue = v(outp) - v(outn)
+let t_end = 19.5 * $slow_tick
+meas tran residue_slow find residue at=$&t_end
+let step_error_mv = 1000 * abs($residue_fast_value - residue_slow)
+print step_error_mv
 .endc
 .end
