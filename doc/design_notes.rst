@@ -104,6 +104,111 @@ Loop-bench operating point
    source of the common-mode loop broke the first operating point. Fix: 100 Mohm holds that
    open 1 ns into the transient, and a 1 uF / 1 Mohm high-pass on the cancel source.
 
+Boosters slower than the main loop at ss_cold
+   Cause: each booster side ran at 0.72 uA with 19 uS of pair gm, so the booster loop crossed at
+   35 MHz with 47 degrees of margin, near the main loop's 21 MHz crossover in opamp_alone. The
+   pole-zero doublet left a tail that opamp_loop's phase margin could not show. Fix: booster tail of
+   3 fingers, self-cascode top of 8/0.3 um and mirror L of 0.5 um, whose pole had limited the
+   booster's margin. The booster loops now cross at 123 to 134 MHz at speed 1 with at least
+   63.9 degrees, and opamp_loop prints their margin, held by a goal of 60 degrees.
+
+No NMOS headroom at ff_hot
+   Cause: the tail current spread 92, 140 and 212 uA over ss_cold, tt and ff_hot. At ff_hot the
+   input pair's Vgs was 0.348 V, which left 0.162 V across M1 against 0.183 V of Vdsat and 0.19 V
+   across MC1 at zero residue, so a 300 mV residue drove the cascode into triode and the booster
+   output crept for over 100 ns. opamp_alone read 7.5 mV of step error there. Fix: an input pair
+   of 32/0.2 um, whose higher threshold keeps Vgs at 0.378 V at ff_hot, boosted cascodes of
+   48/0.3 um for less Vdsat, and 1.5 times the tail current. stage1_settling at ff_hot went from
+   9.42 to 0.17 mV (before the stage-2 switch change below), at 0.555 mW of converter power at
+   tt and 10 MS/s in place of 0.442 mW.
+
+Longer boosted cascodes
+   Cause: at the crossing of ff, 85 C and 1.08 V with bcs passives, the DC gain is 61.5 dB in
+   opamp_alone. Boosted cascodes of L = 0.4 um gave 62.2 dB but raised stage1_settling at ff_hot
+   from 0.17 to 0.73 mV. Fix: reverted to 0.3 um; the crossing is under Crossings below.
+
+Sum-node load twice the plan's
+   Seen: an AC run of the stage-1 array, comparator and stage-2 array in the amplify state at tt
+   gives 207 fF a side on the sum node without the op-amp's input (switches and wiring 150 fF,
+   comparator 56 fF), where the plan counted 96 fF with the input pair. The feedback factor is
+   about 0.14, not 0.175. opamp_alone uses the measured loads.
+
+Input switch
+------------
+
+Oxide stress in the bootstrap
+   Cause: in track, M5 had its gate on track_b at 0 V and its source and body on the boosted
+   node, and every NMOS with a boosted gate had its body at vss: about 1.95 V across a 1.2 V
+   device at tt, 2.07 V at vin = 0.9 V and 1.32 V. Fix: the NMOS with boosted gates sit in an
+   isolated p-well tied to the capacitor's bottom plate (base, at vin in track and vss in hold),
+   M5's gate follows base through M15 and M16, the protect device's low node waits at vdd in
+   track, and a copy of track delayed by 0.4 ns orders the edges. input_switch_stress reads
+   1.20 V at tt, 1.08 V at ss_cold and 1.32 V at ff_hot, against 1.956 V for the old switch at tt.
+
+Base below ground at the start of track
+   Cause: base dipped to -0.21 V when track rose, which put 1.41 V on the devices tied to it.
+   Fix: base is held at vss for 0.4 ns into track.
+
+Protect device at the start of hold
+   Cause: M7 saw 1.43 V from drain to source when hold began. Fix: gate_low is held at vdd in
+   track and is released only after base has fallen.
+
+Overshoot of the delay inverter
+   Cause: a long-channel delay inverter overshot to 1.7 V. Fix: an inverter of normal length
+   into a 25 fF capacitor.
+
+Floating NAND node
+   Cause: the middle node of the edge-ordering NAND floated to -0.11 V, 1.43 V across its upper
+   device. Fix: the series devices swapped.
+
+Stress over the rails at ff_hot
+   Seen: at ff_hot the supply is the 1.32 V limit itself, and edge coupling and leakage keep
+   logic nodes a few millivolts past the rails for more than 100 ps (1.3554 V unfiltered).
+   input_switch_stress therefore takes the largest voltage held for at least 100 ps and takes a
+   node within 20 mV of a rail as the rail. The unfiltered peak is printed beside it as
+   stress_peak_v. The filter still reads a floating node 0.11 V below ground (1.43 V).
+
+Kit's isolation box stops the operating point
+   Cause: the kit's isolbox diode made the operating point fail in stage1_settling at ff_hot and
+   in 7 of 16 mismatch samples of stage1_residue at tt. Fix: none in the circuit. The isolated
+   well's junction to its deep n-well on vdd stands as a 40 fF wire-load estimate for an 8 um
+   square box. The junction stays reverse biased, since base never rises above vdd, but the
+   schematic does not simulate it as a junction, and the drawn switch will need the real box.
+
+Third harmonic of the converter
+   Seen: a noiseless converter run at tt read a third harmonic near -67 dBc. On
+   input_switch_linearity the old switch already gives -125 dBc at tt, -104 dBc at ss_cold and
+   -113 dBc at ff_hot, and the new one -134.5, -104.9 and -121.2 dBc, so the switch does not make
+   it. A plain NMOS gated by track reads -23 dBc on the same bench. The cause stays open.
+
+Measurements
+------------
+
+Settling reference not final
+   Cause: stage1_settling took its final value from a clock four times slower, and at ff_hot the
+   residue still moved 1.5 mV between 100 and 155 ns into amplify. Fix: the reference clock is
+   sixteen times slower (700 ns of amplify), and the measurement fails when the slowed residue
+   moves more than 0.12 mV over the second half of amplify. It is flat to 0.001 mV from 150 to
+   700 ns.
+
+Stage-2 kick in the settling read
+   Cause: the stage-2 sampling edge kicks the op-amp output by 0.7 to 1.2 mV within 0.1 ns, and
+   the first version of the drift check failed on that kick alone (0.524 mV). Fix: residues are
+   read 0.5 ns before the stage-2 edge.
+
+Ramp fit blind to gain
+   Cause: measure.linefit fitted slope and offset freely, so codes all 0, all 512, inverted or
+   at half gain gave 0 LSB. Fix: it also prints the gain in codes per LSB and the offset, held by
+   goals of 0.95 to 1.05 and 16 LSB, and codes that do not rise give no figure.
+
+Measurement tests that could not fail
+   Cause: the line-fit tests never tested a negative deviation and their two orders gave the same
+   points, the start-up tests used monotonic traces only, the residue reads were checked only by
+   count, and the run-time table called wall time CPU time. Fix: a negative deviation and unequal
+   deviations in both orders; settle_time([0, 1, 2, 3, 4], [0, 0.97, 0.5, 1, 1], 1, 0.05) is 3;
+   read levels are checked against the programmed ones and the stage-1 decks stop when a sampling
+   instant does not advance; the table says wall minutes.
+
 Comparators
 -----------
 
