@@ -134,6 +134,9 @@ meas tran out_p find v(outp) at=$&t_hold
 meas tran out_n find v(outn) at=$&t_hold
 meas tran sum_p find v(sump) at=$&t_hold
 meas tran sum_n find v(sumn) at=$&t_hold
+* input offset: the loop holds the op-amp's input (sumn less sump) at minus its offset
+let input_offset_mv = 1000 * (sum_p - sum_n)
+print input_offset_mv
 meas tran cmfb find v(xopamp.cmfb) at=$&t_hold
 meas tran c1t find v(xopamp.c1t) at=$&t_hold
 meas tran c1b find v(xopamp.c1b) at=$&t_hold

@@ -8,23 +8,32 @@ stage-1 residue at 16 levels 30 mV from the sub-ADC thresholds
 .csparam tick_value = {tick}
 .csparam half_vdd = {vdd / 2}
 
-* 6 warm-up conversions at a code centre, then level k in conversion k + 6: k even sits 30 mV
-* below the upper threshold of code k, k odd 30 mV above the lower one
+* 2 warm-up conversions at a code centre, then level k in conversion k + 2: k even sits margin
+* below the upper threshold of code k, k odd margin above the lower one. The thresholds at odd
+* multiples of 75 mV are those of the fourth decision.
+.param margin = 0.03
+.param l0 = {-0.525 - margin} l1 = {-0.525 + margin} l2 = {-0.375 - margin} l3 = {-0.375 + margin}
+.param l4 = {-0.225 - margin} l5 = {-0.225 + margin} l6 = {-0.075 - margin} l7 = {-0.075 + margin}
+.param l8 = {0.075 - margin} l9 = {0.075 + margin} l10 = {0.225 - margin} l11 = {0.225 + margin}
+.param l12 = {0.375 - margin} l13 = {0.375 + margin} l14 = {0.525 - margin} l15 = {0.525 + margin}
 vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
-+ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} 0.0375 {t0+42*tick} 0.0375 {t0+42*tick+0.2n} 0.0375
-+ {t0+58*tick} 0.0375 {t0+58*tick+0.2n} 0.0375 {t0+74*tick} 0.0375 {t0+74*tick+0.2n} 0.0375
-+ {t0+90*tick} 0.0375 {t0+90*tick+0.2n} -0.555 {t0+106*tick} -0.555 {t0+106*tick+0.2n} -0.495
-+ {t0+122*tick} -0.495 {t0+122*tick+0.2n} -0.405 {t0+138*tick} -0.405 {t0+138*tick+0.2n} -0.345
-+ {t0+154*tick} -0.345 {t0+154*tick+0.2n} -0.255 {t0+170*tick} -0.255 {t0+170*tick+0.2n} -0.195
-+ {t0+186*tick} -0.195 {t0+186*tick+0.2n} -0.105 {t0+202*tick} -0.105 {t0+202*tick+0.2n} -0.045
-+ {t0+218*tick} -0.045 {t0+218*tick+0.2n} 0.045 {t0+234*tick} 0.045 {t0+234*tick+0.2n} 0.105
-+ {t0+250*tick} 0.105 {t0+250*tick+0.2n} 0.195 {t0+266*tick} 0.195 {t0+266*tick+0.2n} 0.255
-+ {t0+282*tick} 0.255 {t0+282*tick+0.2n} 0.345 {t0+298*tick} 0.345 {t0+298*tick+0.2n} 0.405
-+ {t0+314*tick} 0.405 {t0+314*tick+0.2n} 0.495 {t0+330*tick} 0.495 {t0+330*tick+0.2n} 0.555)
++ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} {l0} {t0+42*tick} {l0} {t0+42*tick+0.2n} {l1}
++ {t0+58*tick} {l1} {t0+58*tick+0.2n} {l2} {t0+74*tick} {l2} {t0+74*tick+0.2n} {l3}
++ {t0+90*tick} {l3} {t0+90*tick+0.2n} {l4} {t0+106*tick} {l4} {t0+106*tick+0.2n} {l5}
++ {t0+122*tick} {l5} {t0+122*tick+0.2n} {l6} {t0+138*tick} {l6} {t0+138*tick+0.2n} {l7}
++ {t0+154*tick} {l7} {t0+154*tick+0.2n} {l8} {t0+170*tick} {l8} {t0+170*tick+0.2n} {l9}
++ {t0+186*tick} {l9} {t0+186*tick+0.2n} {l10} {t0+202*tick} {l10} {t0+202*tick+0.2n} {l11}
++ {t0+218*tick} {l11} {t0+218*tick+0.2n} {l12} {t0+234*tick} {l12} {t0+234*tick+0.2n} {l13}
++ {t0+250*tick} {l13} {t0+250*tick+0.2n} {l14} {t0+266*tick} {l14} {t0+266*tick+0.2n} {l15})
 
-* the CMFB node and the op-amp's inputs and outputs start near their settled values; the
-* warm-up conversions remove what is left, which differs by corner
-.ic v(xstage1.xopamp.cmfb)=0.54 v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
+* The CMFB node starts at its settled value of the corner, told apart by the supply, from
+* opamp_alone at tt, ss_cold and ff_hot; two warm-up conversions remove what is left.
+.ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
++ v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
+
+* reltol 1e-3 moves the residues by at most 0.05 mV against 1e-4, far inside the 150 mV goal,
+* and cuts the run time by 40%
+.option reltol=1e-3
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
@@ -62,14 +71,14 @@ xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn v
 .control
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
-let stop = (5 + 22 * 16) * tick_value
+let stop = (5 + 18 * 16) * tick_value
 tran 0.5n $&stop
 
 * the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > residues.txt
 let residue = v(resp) - v(resn)
 let previous = 0
-let n = 6
+let n = 2
 repeat 16
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from

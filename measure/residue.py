@@ -5,13 +5,21 @@ from measure.table import MeasurementError, read_table
 
 STAGE1_GAIN = 4
 HALF_STEP_MV = 37.5
-# input levels as the decks program them, in volts
-RANGE_LEVELS = [-0.555, -0.495, -0.405, -0.345, -0.255, -0.195, -0.105, -0.045,
-                0.045, 0.105, 0.195, 0.255, 0.345, 0.405, 0.495, 0.555]
+# fourth-decision thresholds of stage 1, in volts; the range levels sit a margin inside codes
+# k and k + 1 on either side of each, as stage1_residue programs them
+FOURTH_THRESHOLDS = [-0.525, -0.375, -0.225, -0.075, 0.075, 0.225, 0.375, 0.525]
+RANGE_MARGIN_V = 0.03
 SETTLING_LEVELS = [0.635, -0.635, 0.08, -0.08, 0.295, -0.295]
 LEVEL_TOLERANCE_V = 1e-3
 # a tenth of the 1.2 mV settling limit: a reference that moves more is not final
 REFERENCE_DRIFT_MV = 0.12
+
+
+def range_levels(margin):
+    """Input levels of stage1_residue for a margin from the thresholds, in conversion order."""
+    if not 0 < margin < 0.0375:
+        raise MeasurementError(f"margin {margin} V is not inside half a stage-1 step")
+    return [threshold + side * margin for threshold in FOURTH_THRESHOLDS for side in (-1, 1)]
 
 
 def residue_figures(residues_mv):
@@ -52,11 +60,11 @@ def settling_error(fast_mv, slow_mv):
     return max(abs(fast - slow) for fast, slow in zip(fast_mv, slow_mv))
 
 
-def main(kind):
+def main(kind, margin=RANGE_MARGIN_V):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if kind == "range":
         table = read_table(os.path.join(folder, "residues.txt"), ["level", "residue"])
-        check_levels(table["level"], RANGE_LEVELS)
+        check_levels(table["level"], range_levels(margin))
         figures = residue_figures([value * 1e3 for value in table["residue"]])
     elif kind == "settling":
         fast = read_table(os.path.join(folder, "fast.txt"), ["level", "residue"])
@@ -75,7 +83,7 @@ def main(kind):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "")
-    except MeasurementError as error:
+        main(sys.argv[1] if len(sys.argv) > 1 else "", float(sys.argv[2]) if len(sys.argv) > 2 else RANGE_MARGIN_V)
+    except (MeasurementError, ValueError) as error:
         print(f"residue measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.residue import (RANGE_LEVELS, SETTLING_LEVELS, check_levels, reference_drift,
+from measure.residue import (range_levels, SETTLING_LEVELS, check_levels, reference_drift,
                              residue_figures, settling_error)
 from measure.table import MeasurementError
 
@@ -31,18 +31,18 @@ def test_empty_or_unequal_input_fails():
 
 
 def test_levels_read_as_programmed_pass():
-    check_levels(list(RANGE_LEVELS), RANGE_LEVELS)
+    check_levels(list(range_levels(0.03)), range_levels(0.03))
     check_levels([level + 0.0004 for level in SETTLING_LEVELS], SETTLING_LEVELS)
 
 
 def test_repeated_conversion_fails():
     # a failed read repeats the previous conversion's level and residue
-    read = list(RANGE_LEVELS)
+    read = list(range_levels(0.03))
     read[7] = read[6]
     with pytest.raises(MeasurementError, match="conversion 7"):
-        check_levels(read, RANGE_LEVELS)
+        check_levels(read, range_levels(0.03))
     with pytest.raises(MeasurementError, match="15 conversions"):
-        check_levels(RANGE_LEVELS[:15], RANGE_LEVELS)
+        check_levels(range_levels(0.03)[:15], range_levels(0.03))
 
 
 def test_swapped_levels_fail():
@@ -65,3 +65,15 @@ def test_reference_that_still_moves_fails():
         reference_drift([-120.0, 100.0], [-120.0, 99.85])
     with pytest.raises(MeasurementError):
         reference_drift([1.0], [])
+
+
+def test_range_levels_straddle_the_fourth_thresholds():
+    assert range_levels(0.03)[:4] == pytest.approx([-0.555, -0.495, -0.405, -0.345])
+    assert range_levels(0.03)[-2:] == pytest.approx([0.495, 0.555])
+    assert range_levels(0.003)[8:10] == pytest.approx([0.072, 0.078])
+
+
+def test_range_margin_outside_half_a_step_fails():
+    for margin in (0, -0.003, 0.04):
+        with pytest.raises(MeasurementError):
+            range_levels(margin)
