@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim symbols test ramp clean offsets speed-toggle fourth-decision comparator-in-stage crossings
+.PHONY: all setup netlist cosim symbols test ramp opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings
 
 all: netlist cosim
 
@@ -35,7 +35,7 @@ test: setup netlist cosim
 # recorded runs outside sign-off, results in doc/recorded_runs.rst
 RECORD_CORES ?= 4
 offsets: setup netlist
-	signoff sim records/records.toml comparator_offset stage2_offset opamp_alone --corner tt,ss_cold,ff_hot -j $(RECORD_CORES)
+	signoff sim records/records.toml comparator_offset stage2_offset opamp_alone --corner ss_cold -j $(RECORD_CORES)
 
 speed-toggle: setup netlist cosim
 	signoff sim records/records.toml speed_toggle --corner ss_cold
@@ -50,6 +50,11 @@ comparator-in-stage: setup netlist cosim
 
 crossings: setup netlist
 	signoff sim records/crossings.toml opamp_loop opamp_alone comparator_offset stage2_offset bias_startup -j $(RECORD_CORES)
+
+# op-amp rows on the schematic netlists; the sign-off judges them on the extracted ones
+opamp-schematic: setup netlist cosim
+	signoff sim signoff/adc.toml opamp_loop --schematic
+	signoff sim signoff/opamp.toml opamp_alone --schematic
 
 clean:
 	rm -rf build
