@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim symbols test ramp clean
+.PHONY: all setup netlist cosim symbols test ramp clean layout
 
 all: netlist cosim
 
@@ -37,5 +37,18 @@ clean:
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do xschem -q -x --no_x --rcfile xschem/xschemrc --command 'xschem make_symbol; xschem exit closewindow force' xschem/$$cell.sch; done
+
+# drawn cells: Magic places and wires them, KLayout adds the layers that Magic leaves out and
+# draws the pictures in doc/
+DRAWN := bias stage1_opamp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py layout/png.py
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 || (tail -20 build/layout/$*.magic.log; exit 1)
+	@grep -q "No errors found" build/layout/$*.magic.log || (grep -A2 "DRC errors" build/layout/$*.magic.log; exit 1)
+	klayout -b -r layout/extblock.py -rd gds=$@
+	klayout -b -r layout/png.py -rd gds=$@ -rd png=doc/layout_$*.png
 
 -include rtl/rtl.mk

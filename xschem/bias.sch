@@ -12,7 +12,6 @@ T {diode, long to match the mirrors} 360 -310 0 0 0.2 0.2 {}
 T {weak pull-up, about 0.3 uA} 660 -310 0 0 0.2 0.2 {}
 T {holds kick low once the core runs} 660 -10 0 0 0.2 0.2 {}
 T {start-up device, off in operation} 960 -160 0 0 0.2 0.2 {}
-T {pbias line to the output mirrors} 1240 -160 0 0 0.2 0.2 {}
 T {parks the switched mirrors off} 2160 -310 0 0 0.2 0.2 {}
 T {2.5 uA always on} 2460 -310 0 0 0.2 0.2 {}
 T {7.5 uA more at speed 1} 2760 -310 0 0 0.2 0.2 {}
@@ -59,9 +58,6 @@ C {lab_pin.sym} 880 -150 0 0 {name=l32 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 920 -180 0 0 {name=l33 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 -120 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 -150 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -150 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -180 0 0 {name=l36 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1200 -120 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l38 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1520 -330 0 0 {name=l39 sig_type=std_logic lab=vdd}

@@ -1,0 +1,262 @@
+# Constant-gm bias generator, drawn with the kit's device generators and wired by hand.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bias.tcl
+
+set cell bias
+load $cell
+
+# sizes from the schematic: finger width, length
+set core_n_w 4.0;      set core_n_l 2.0
+set core_p_w 2.0;      set core_p_l 2.0
+set kick_pull_w 0.15;  set kick_pull_l 10.0
+set kick_hold_w 1.0;   set kick_hold_l 2.0
+set start_w 0.5;       set start_l 1.0
+set inv_p_w 0.5;       set inv_n_w 0.3
+set gate_n_w 0.5;      set gate_p_w 0.5;      set park_w 0.3
+set switch_l 0.13
+set mirror_w 1.0;      set mirror_l 2.0
+set res_w 0.5;         set res_l 27.5
+
+# rows, bottom up: {kind {device ...}}
+# device: {name model w l {net of each contact column} {net of each gate finger}}
+set rows [list \
+  [list n [list \
+    [list M6 nmos $kick_hold_w $kick_hold_l {vss kick} {nbias}] \
+    [list M2a nmos $core_n_w $core_n_l {rsource pbias rsource} {nbias nbias}] \
+    [list M1 nmos $core_n_w $core_n_l {vss nbias} {nbias}] \
+    [list M2b nmos $core_n_w $core_n_l {rsource pbias rsource} {nbias nbias}] \
+    [list M7 nmos $start_w $start_l {nbias pbias} {kick}] \
+    [list M9 nmos $inv_n_w $switch_l {vss speed_b} {speed}] \
+    [list M10 nmos $gate_n_w $switch_l {pbias pswitched} {speed}] ]] \
+  [list p [list \
+    [list M5 pmos $kick_pull_w $kick_pull_l {vdd kick} {vss}] \
+    [list M34 pmos $core_p_w $core_p_l {nbias vdd pbias} {pbias pbias}] \
+    [list M13to16 pmos $mirror_w $mirror_l {iopamp vdd ipreamp vdd iopamp vdd ipreamp vdd iopamp} \
+       {pswitched pswitched pbias pswitched pbias pswitched pswitched pswitched}] \
+    [list M8 pmos $inv_p_w $switch_l {vdd speed_b} {speed}] \
+    [list M11 pmos $gate_p_w $switch_l {pbias pswitched} {speed_b}] \
+    [list M12 pmos $park_w $switch_l {vdd pswitched} {speed}] ]] ]
+
+set ports {speed iopamp ipreamp vdd vss}
+
+set device_gap 0.8
+set row_gap 1.2
+set track_pitch 0.6
+set spine_pitch 0.7
+
+proc um {v} { return [format %.3fum $v] }
+proc rect {layer x0 y0 x1 y1} {
+  box [um $x0] [um $y0] [um $x1] [um $y1]
+  paint $layer
+}
+proc via {layer x y} {
+  set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
+  set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
+  rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+  rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# generator geometry, relative to the top of the active area
+# Below 0.3 um the generator widens the active at the contacts and moves them.
+proc geometry {w l} {
+  if {$w < 0.3} {
+    return [dict create pitch [expr {$l + 0.44}] top 0.05 col_low -0.23 col_high -0.07 pad_low 0.075 pad_high 0.235 height 0.3]
+  }
+  return [dict create pitch [expr {$l + 0.38}] top [expr {$w / 2.0 - 0.095}] col_low [expr {0.07 - $w}] \
+    col_high -0.07 pad_low 0.14 pad_high 0.30 height $w]
+}
+
+# pins: dict channel -> list of {net x y_pin}
+set pins [dict create]
+proc pin {channel net x y} {
+  global pins
+  dict lappend pins $channel [list $net $x $y]
+}
+
+# place one device with its active top at y_top, left active edge at x_left; returns its right edge
+proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name} {
+  set g [geometry $w $l]
+  set p [dict get $g pitch]
+  set width [expr {$nf * $p + 0.3}]
+  set x0 [expr {$x_left + $width / 2.0}]
+  set y0 [expr {$y_top - [dict get $g top]}]
+  set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+  set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
+    viasrc 0 viadrn 0 viagate 0]
+  box 0 0 0 0
+  getcell $device child 0 0 parent [um $x0] [um $y0]
+  identify $name
+  for {set i 0} {$i <= $nf} {incr i} {
+    set x [expr {$x0 + ($i - $nf / 2.0) * $p}]
+    pin $sd_channel [lindex $columns $i] $x [expr {$y_top + [dict get $g col_low]}]
+  }
+  for {set i 0} {$i < $nf} {incr i} {
+    set x [expr {$x0 + ($i + 0.5 - $nf / 2.0) * $p}]
+    set net [lindex $gates [expr {min($i, [llength $gates] - 1)}]]
+    pin $gate_channel $net $x [expr {$y_top + [dict get $g pad_low]}]
+  }
+  return [expr {$x_left + $width}]
+}
+
+proc nets_of {channel} {
+  global pins
+  set nets {}
+  foreach entry [dict get $pins $channel] {
+    set net [lindex $entry 0]
+    if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+  }
+  return $nets
+}
+
+# stack the rows: substrate tap, contact channel, devices, gate channel
+set y 0.0
+set row_index 0
+set taps {}
+set channels {}
+set x_right 0.0
+foreach row $rows {
+  lassign $row kind devices
+  set tap_y $y
+  set max_height 0.0
+  foreach device $devices {
+    set height [dict get [geometry [lindex $device 2] [lindex $device 3]] height]
+    set max_height [expr {max($max_height, $height)}]
+  }
+  # count the nets of each channel first: place in a scratch pass
+  set sd_nets {}
+  set gate_nets {}
+  foreach device $devices {
+    foreach net [lindex $device 4] { if {[lsearch -exact $sd_nets $net] < 0} { lappend sd_nets $net } }
+    foreach net [lindex $device 5] { if {[lsearch -exact $gate_nets $net] < 0} { lappend gate_nets $net } }
+  }
+  set sd_top [expr {$tap_y + 0.6 + [llength $sd_nets] * $track_pitch}]
+  set y_top [expr {$sd_top + 0.3 + $max_height}]
+  set x 0.0
+  foreach device $devices {
+    lassign $device name model w l columns gates
+    set nf [expr {[llength $columns] - 1}]
+    set x [place [string index $model 0] $w $l $nf $x $y_top sd$row_index gate$row_index $columns $gates $name]
+    set x [expr {$x + $::device_gap}]
+  }
+  set x_right [expr {max($x_right, $x)}]
+  lappend channels [list sd$row_index $sd_nets [expr {$tap_y + 0.6 + ([llength $sd_nets] - 0.5) * $track_pitch}] -1]
+  lappend channels [list gate$row_index $gate_nets [expr {$y_top + 0.75}] 1]
+  lappend taps [list $kind $tap_y $x [expr {$y_top + 0.75 + [llength $gate_nets] * $track_pitch}]]
+  set y [expr {$y_top + 0.75 + [llength $gate_nets] * $track_pitch + $row_gap}]
+  incr row_index
+}
+
+# spines: one metal3 column a net, right of the rows
+set spine_nets $ports
+foreach channel $channels {
+  foreach net [lindex $channel 1] {
+    if {[lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+  }
+}
+set spine_x [dict create]
+set spine_y [dict create]
+set i 0
+foreach net $spine_nets {
+  dict set spine_x $net [expr {$x_right + 1.0 + $i * $spine_pitch}]
+  dict set spine_y $net {}
+  incr i
+}
+proc to_spine {net x y {layer metal2}} {
+  global spine_x spine_y
+  set xs [dict get $spine_x $net]
+  if {$layer eq "metal4"} {
+    via via2 $x $y
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $xs $y
+  } else {
+    via via2 $xs $y
+  }
+  rect $layer [expr {min($x, $xs) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xs) + 0.15}] [expr {$y + 0.15}]
+  dict lappend spine_y $net $y
+}
+
+# tracks: each pin runs on metal1 to its net's track, every track to its spine
+foreach channel $channels {
+  lassign $channel name nets y_first direction
+  set k 0
+  foreach net $nets {
+    set y_track [expr {$y_first + $direction * $k * $track_pitch}]
+    set xs {}
+    foreach entry [dict get $pins $name] {
+      lassign $entry pin_net x y_pin
+      if {$pin_net ne $net} continue
+      rect metal1 [expr {$x - 0.13}] [expr {min($y_pin, $y_track - 0.15)}] [expr {$x + 0.13}] [expr {max($y_pin, $y_track + 0.15)}]
+      via via1 $x $y_track
+      lappend xs $x
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y_track - 0.15}] \
+      [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y_track + 0.15}]
+    to_spine $net [tcl::mathfunc::min {*}$xs] $y_track
+    incr k
+  }
+}
+
+# body ties: a tap strip under each row, n wells over the p rows
+foreach tap $taps {
+  lassign $tap kind y x_end y_end
+  set x_end [expr {$x_end - $device_gap}]
+  if {$kind eq "n"} {
+    rect psd 0 [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+    rect psc 0.07 [expr {$y - 0.08}] [expr {$x_end - 0.07}] [expr {$y + 0.08}]
+    set net vss
+  } else {
+    rect nwell -0.4 [expr {$y - 0.6}] [expr {$x_end + 0.4}] [expr {$y_end - 0.3}]
+    rect nsd 0 [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+    rect nsc 0.07 [expr {$y - 0.08}] [expr {$x_end - 0.07}] [expr {$y + 0.08}]
+    set net vdd
+  }
+  rect metal1 0.02 [expr {$y - 0.13}] [expr {$x_end - 0.02}] [expr {$y + 0.13}]
+  via via1 [expr {$x_end - 0.2}] $y
+  to_spine $net [expr {$x_end - 0.2}] $y
+}
+
+# source resistor, right of the spines, with its guard ring on vss
+set spine_right [expr {$x_right + 1.0 + [llength $spine_nets] * $spine_pitch}]
+set resistor [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l bar 0]
+set res_x [expr {$spine_right + 2.0}]
+set res_y [expr {$res_l / 2.0 + 1.0}]
+box 0 0 0 0
+getcell $resistor child 0 0 parent [um $res_x] [um $res_y]
+identify R1
+# The generator's metal2 terminal pads are below the minimum area; the metal2 leads cover them.
+# Leads reach the spines on metal4, over the ends of the channel tracks.
+set end [expr {$res_l / 2.0 + 0.24}]
+set lead_x [expr {$res_x - 1.4}]
+foreach {net dy} [list rsource $end vss [expr {-$end}]] {
+  rect metal2 [expr {$lead_x - 0.15}] [expr {$res_y + $dy - 0.15}] [expr {$res_x + 0.18}] [expr {$res_y + $dy + 0.15}]
+  to_spine $net $lead_x [expr {$res_y + $dy}] metal4
+}
+rect metal1 [expr {$res_x - 0.89}] [expr {$res_y - 0.3}] [expr {$res_x - 0.63}] [expr {$res_y + 0.3}]
+via via1 [expr {$res_x - 0.76}] $res_y
+rect metal2 [expr {$lead_x - 0.15}] [expr {$res_y - 0.15}] [expr {$res_x - 0.76}] [expr {$res_y + 0.15}]
+to_spine vss $lead_x $res_y metal4
+
+# spines and port labels
+dict for {net ys} $spine_y {
+  set xs [dict get $spine_x $net]
+  set low [tcl::mathfunc::min {*}$ys]
+  set high [tcl::mathfunc::max {*}$ys]
+  rect metal3 [expr {$xs - 0.15}] [expr {$low - 0.15}] [expr {$xs + 0.15}] [expr {max($high + 0.15, $low + 0.6)}]
+}
+foreach net $ports {
+  set xs [dict get $spine_x $net]
+  set low [tcl::mathfunc::min {*}[dict get $spine_y $net]]
+  box [um [expr {$xs - 0.1}]] [um $low] [um [expr {$xs + 0.1}]] [um [expr {$low + 0.2}]]
+  label $net c metal3
+  port make
+}
+
+select top cell
+drc check
+drc catchup
+drc count total
+puts [drc listall why]
+file mkdir build/layout
+gds write build/layout/$cell.gds
+quit -noprompt
