@@ -49,7 +49,6 @@ T {reset complement} 4290 780 0 0 0.15 0.15 {}
 T {amplify complement} 4290 1180 0 0 0.15 0.15 {}
 T {small switches for little charge injection; 30 kohm at ss_cold still settles 38 fF within a tick} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
-T {estimated wire loads} 6360 -60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -381,27 +380,3 @@ C {devices/lab_pin.sym} 5580 1800 0 0 {name=l249 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 5620 1770 0 1 {name=l250 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 5620 1830 0 1 {name=l251 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 5620 1800 0 1 {name=l252 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 6300 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 -30 0 1 {name=l253 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 6300 30 0 1 {name=l254 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 170 0 1 {name=l255 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 6300 230 0 1 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 370 0 1 {name=l257 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 6300 430 0 1 {name=l258 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 600 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 570 0 1 {name=l259 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 6300 630 0 1 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 800 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 770 0 1 {name=l261 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 6300 830 0 1 {name=l262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 1000 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 970 0 1 {name=l263 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 6300 1030 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 1200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 1170 0 1 {name=l265 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 6300 1230 0 1 {name=l266 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6300 1400 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 1370 0 1 {name=l267 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 6300 1430 0 1 {name=l268 sig_type=std_logic lab=vss}

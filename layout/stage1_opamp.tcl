@@ -1,0 +1,384 @@
+# Stage-1 op-amp with its CMFB capacitors and switches, drawn with the kit's device generators
+# and wired by hand.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/stage1_opamp.tcl
+
+set cell stage1_opamp
+load $cell
+
+# sizes from the schematic: finger width, length, fingers a side
+set tail_w 1.0;        set tail_l 0.13
+set tail_fingers 17;   set cmfb_tail_fingers 7;   set reference_fingers 2
+set pair_w 4.0;        set pair_l 0.5;            set pair_fingers 6
+set replica_w 4.0;     set replica_l 0.5
+set cascode_w 4.0;     set cascode_l 0.5;         set cascode_fingers 8
+set pcascode_w 10.0;   set pcascode_l 0.5;        set pcascode_fingers 24
+set load_w 10.0;       set load_l 1.0;            set load_fingers 24
+set replica_fingers 4
+set bias_diode_w 1.2;  set bias_diode_l 1.2
+set bias_sink_w 0.4;   set bias_sink_l 0.13
+set shifter_w 8.0;     set shifter_l 1.0
+set shifter_reference_w 0.3;   set shifter_reference_l 0.18
+set shifter_source_w 0.6;      set shifter_source_l 1.2
+set booster_tail_w 0.4;        set booster_tail_l 0.13
+set booster_pair_w 2.0;        set booster_top_w 16.0;     set booster_l 1.0
+set booster_mirror_w 2.0
+set inverter_n_w 0.5;  set inverter_p_w 1.0;      set switch_l 0.13
+set switch_n_w 0.3;    set switch_p_w 0.6
+set short_n_w 1.0;     set short_p_w 2.0
+set cap_w 5.0;         set cap_l 5.0
+
+set ports {inp inn outp outn amplify reset ibias vcm vdd vss}
+# inner nets that the benches probe
+set probes {cmfb c1t c1b c2t c2b}
+
+set device_gap 0.8
+set well_gap 4.0
+set row_gap 1.2
+set track_pitch 0.6
+set spine_pitch 0.6
+
+# drain columns alternate a, b, a, ... with the shared source between, so each side's fingers
+# share one centroid: columns a S b S b S a ... for 2 n fingers
+proc centroid_columns {a b shared n} {
+  set columns {}
+  for {set i 0} {$i <= 2 * $n} {incr i} {
+    if {$i % 2} { lappend columns $shared } else { lappend columns [expr {($i / 2) % 2 ? $b : $a}] }
+  }
+  return $columns
+}
+proc centroid_gates {a b n} {
+  set gates {}
+  for {set f 0} {$f < 2 * $n} {incr f} {
+    set j [expr {($f % 2 ? $f + 1 : $f) / 2}]
+    lappend gates [expr {$j % 2 ? $b : $a}]
+  }
+  return $gates
+}
+# two-finger units in the order a b b a, for pairs that share no net
+proc unit_pairs {name kind w l units source_a drain_a gate_a source_b drain_b gate_b} {
+  set devices {}
+  for {set i 0} {$i < 2 * $units} {incr i} {
+    if {($i % 4 == 0) || ($i % 4 == 3)} {
+      lappend devices [list ${name}1_$i $kind $w $l [list $source_a $drain_a $source_a] [list $gate_a]]
+    } else {
+      lappend devices [list ${name}2_$i $kind $w $l [list $source_b $drain_b $source_b] [list $gate_b]]
+    }
+  }
+  return $devices
+}
+proc alternate {a b n} {
+  set columns {}
+  for {set i 0} {$i <= $n} {incr i} { lappend columns [expr {$i % 2 ? $b : $a}] }
+  return $columns
+}
+proc repeat {net n} { return [lrepeat $n $net] }
+
+# tail row: MT and MTC share the tail node, MR and MTR sit in the middle
+set tail_side [expr {($tail_fingers + $cmfb_tail_fingers) / 4}]
+set tail_drains [concat [repeat s $tail_side] sr sq [repeat s $tail_side]]
+set tail_columns {}
+foreach drain $tail_drains { lappend tail_columns vss $drain }
+lappend tail_columns vss
+set tail_gates [repeat ibias [expr {2 * [llength $tail_drains]}]]
+set tail_fingers_on_s {}
+for {set f 0} {$f < [llength $tail_gates]} {incr f} {
+  if {[lindex $tail_columns [expr {$f | 1}]] eq "s"} { lappend tail_fingers_on_s $f }
+}
+# the CMFB fingers spread evenly over the tail
+set step [expr {double([llength $tail_fingers_on_s]) / $cmfb_tail_fingers}]
+for {set k 0} {$k < $cmfb_tail_fingers} {incr k} {
+  lset tail_gates [lindex $tail_fingers_on_s [expr {int(($k + 0.5) * $step)}]] cmfb
+}
+
+# switches: {name drain gate source} for the n and p halves
+set switches {
+  S1R c1t reset resetb vcm   S1B c1b reset resetb ibias
+  S1A c1t amplify amplifyb outp   S1C c1b amplify amplifyb cmfb
+  S2R c2t reset resetb vcm   S2B c2b reset resetb ibias
+  S2A c2t amplify amplifyb outn   S2C c2b amplify amplifyb cmfb
+}
+set n_switches {}
+set p_switches {}
+foreach {name drain gate_n gate_p source} $switches {
+  lappend n_switches [list ${name}n nmos $switch_n_w $switch_l [list $source $drain] [list $gate_n]]
+  lappend p_switches [list ${name}p pmos $switch_p_w $switch_l [list $source $drain] [list $gate_p]]
+}
+
+# rows, bottom up: {kind {device ...}}; kind p_isolated gives each device its own well on its source
+# device: {name model w l {net of each contact column} {net of each gate finger}}
+set rows [list \
+  [list n [concat [list \
+    [list MT_MTC_MR_MTR nmos $tail_w $tail_l $tail_columns $tail_gates] \
+    [list MPBN nmos $bias_sink_w $bias_sink_l {vss vpc} {ibias}] \
+    [list MOTA nmos $booster_tail_w $booster_tail_l {vss ta} {ibias}] \
+    [list MOTB nmos $booster_tail_w $booster_tail_l {vss tb} {ibias}] \
+    [list MIRN nmos $inverter_n_w $switch_l {vss resetb} {reset}] \
+    [list MIAN nmos $inverter_n_w $switch_l {vss amplifyb} {amplify}] \
+    [list SSHn nmos $short_n_w $switch_l {outp outn} {reset}] ] $n_switches]] \
+  [list n [concat [list \
+    [list MDL nmos $pair_w $pair_l {vss vss} {vss}] \
+    [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers]] \
+    [list MDR nmos $pair_w $pair_l {vss vss} {vss}] \
+    [list MRI nmos $replica_w $replica_l {sr ibias} {vcm}] \
+    [list MIR nmos $replica_w $replica_l {sq xr} {vcm}] \
+    [list MCR nmos $replica_w $replica_l {xr vbp} {xsr}] ] \
+    [unit_pairs MC nmos $cascode_w $cascode_l [expr {$cascode_fingers / 2}] xa outn gna xb outp gnb]]] \
+  [list n [list \
+    [list MO1A nmos $booster_pair_w $booster_l {ta ka} {xsa}] \
+    [list MO5A nmos $booster_top_w $booster_l {ka gna} {xsa}] \
+    [list MO6A nmos $booster_top_w $booster_l {da ja} {xsr}] \
+    [list MO2A nmos $booster_pair_w $booster_l {ja ta} {xsr}] \
+    [list MO2B nmos $booster_pair_w $booster_l {tb jb} {xsr}] \
+    [list MO6B nmos $booster_top_w $booster_l {jb db} {xsr}] \
+    [list MO5B nmos $booster_top_w $booster_l {gnb kb} {xsb}] \
+    [list MO1B nmos $booster_pair_w $booster_l {kb tb} {xsb}] ]] \
+  [list p [concat [list \
+    [list MPB pmos $bias_diode_w $bias_diode_l {vdd vpc} {vpc}] \
+    [list MSAS pmos $shifter_source_w $shifter_source_l {vdd xsa} {vpc}] \
+    [list MSRS pmos $shifter_source_w $shifter_source_l {vdd xsr} {vpc}] \
+    [list MSBS pmos $shifter_source_w $shifter_source_l {vdd xsb} {vpc}] \
+    [list MO3A_MO4A pmos $booster_mirror_w $booster_l {da vdd gna} {da da}] \
+    [list MO3B_MO4B pmos $booster_mirror_w $booster_l {db vdd gnb} {db db}] \
+    [list MIRP pmos $inverter_p_w $switch_l {vdd resetb} {reset}] \
+    [list MIAP pmos $inverter_p_w $switch_l {vdd amplifyb} {amplify}] \
+    [list SSHp pmos $short_p_w $switch_l {outp outn} {resetb}] ] $p_switches]] \
+  [list p_isolated [list \
+    [list MSA pmos $shifter_w $shifter_l {xsa vss} {xa}] \
+    [list MSR pmos $shifter_reference_w $shifter_reference_l {xsr vss} {s}] \
+    [list MSB pmos $shifter_w $shifter_l {xsb vss} {xb}] ]] \
+  [list p [list \
+    [list MPL1_MPL2 pmos $load_w $load_l [centroid_columns ya yb vdd $load_fingers] [list vbp]] \
+    [list MPLR pmos $load_w $load_l [alternate yr vdd $replica_fingers] [list vbp]] ]] \
+  [list p [concat \
+    [unit_pairs MPC pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 2}] ya outn vpc yb outp vpc] \
+    [list [list MPCR pmos $pcascode_w $pcascode_l [alternate yr vbp $replica_fingers] [list vpc]]]]] ]
+
+proc um {v} { return [format %.3fum $v] }
+proc rect {layer x0 y0 x1 y1} {
+  box [um $x0] [um $y0] [um $x1] [um $y1]
+  paint $layer
+}
+proc via {layer x y} {
+  set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $layer]
+  set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $layer]
+  rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+  rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# generator geometry, relative to the top of the active area
+# Below 0.3 um the generator widens the active at the contacts and moves them.
+proc geometry {w l} {
+  if {$w < 0.3} {
+    return [dict create pitch [expr {$l + 0.44}] top 0.05 col_low -0.23 col_high -0.07 pad_low 0.075 pad_high 0.235 height 0.3]
+  }
+  return [dict create pitch [expr {$l + 0.38}] top [expr {$w / 2.0 - 0.095}] col_low [expr {0.07 - $w}] \
+    col_high -0.07 pad_low 0.14 pad_high 0.30 height $w]
+}
+
+# pins: dict channel -> list of {net x y_pin}
+set pins [dict create]
+proc pin {channel net x y} {
+  global pins
+  dict lappend pins $channel [list $net $x $y]
+}
+
+# place one device with its active top at y_top, left active edge at x_left; returns its right edge
+proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name} {
+  set g [geometry $w $l]
+  set p [dict get $g pitch]
+  set width [expr {$nf * $p + 0.3}]
+  set x0 [expr {$x_left + $width / 2.0}]
+  set y0 [expr {$y_top - [dict get $g top]}]
+  set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+  set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
+    viasrc 0 viadrn 0 viagate 0]
+  box 0 0 0 0
+  getcell $device child 0 0 parent [um $x0] [um $y0]
+  identify $name
+  for {set i 0} {$i <= $nf} {incr i} {
+    set x [expr {$x0 + ($i - $nf / 2.0) * $p}]
+    pin $sd_channel [lindex $columns $i] $x [expr {$y_top + [dict get $g col_low]}]
+  }
+  for {set i 0} {$i < $nf} {incr i} {
+    set x [expr {$x0 + ($i + 0.5 - $nf / 2.0) * $p}]
+    set net [lindex $gates [expr {min($i, [llength $gates] - 1)}]]
+    pin $gate_channel $net $x [expr {$y_top + [dict get $g pad_low]}]
+  }
+  return [expr {$x_left + $width}]
+}
+
+proc unique {values} {
+  set result {}
+  foreach value $values { if {[lsearch -exact $result $value] < 0} { lappend result $value } }
+  return $result
+}
+
+# stack the rows: body tap, contact channel, devices, gate channel
+set y 0.0
+set row_index 0
+set taps {}
+set wells {}
+set channels {}
+set x_right 0.0
+foreach row $rows {
+  lassign $row kind devices
+  set tap_y $y
+  set max_height 0.0
+  set sd_nets {}
+  set gate_nets {}
+  foreach device $devices {
+    lassign $device name model w l columns gates
+    set max_height [expr {max($max_height, [dict get [geometry $w $l] height])}]
+    set sd_nets [unique [concat $sd_nets $columns]]
+    set gate_nets [unique [concat $gate_nets $gates]]
+  }
+  set sd_top [expr {$tap_y + 0.6 + [llength $sd_nets] * $track_pitch}]
+  set y_top [expr {$sd_top + 0.3 + $max_height}]
+  set gate_top [expr {$y_top + 0.75 + [llength $gate_nets] * $track_pitch}]
+  set gap [expr {$kind eq "p_isolated" ? $well_gap : $device_gap}]
+  set x 0.0
+  foreach device $devices {
+    lassign $device name model w l columns gates
+    set nf [expr {[llength $columns] - 1}]
+    set x_left $x
+    set x [place [string index $model 0] $w $l $nf $x $y_top sd$row_index gate$row_index $columns $gates $name]
+    # an isolated well's tap joins its source track in the contact channel
+    if {$kind eq "p_isolated"} {
+      lappend taps [list p {} $tap_y $x_left [expr {$x + 0.8}]]
+      pin sd$row_index [lindex $columns 0] [expr {$x + 0.5}] $tap_y
+      lappend wells [list [expr {$x_left - 0.5}] [expr {$tap_y - 0.6}] [expr {$x + 1.3}] [expr {$gate_top - 0.3}]]
+    }
+    set x [expr {$x + $gap}]
+  }
+  set x [expr {$x - $gap}]
+  set x_right [expr {max($x_right, $x)}]
+  lappend channels [list sd$row_index $sd_nets [expr {$tap_y + 0.6 + ([llength $sd_nets] - 0.5) * $track_pitch}] -1]
+  lappend channels [list gate$row_index $gate_nets [expr {$y_top + 0.75}] 1]
+  if {$kind ne "p_isolated"} {
+    lappend taps [list $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $tap_y 0.0 $x]
+  }
+  if {$kind eq "p"} {
+    lappend wells [list -0.5 [expr {$tap_y - 0.6}] [expr {$x + 0.5}] [expr {$gate_top - 0.3}]]
+  }
+  set y [expr {$gate_top + $row_gap}]
+  incr row_index
+}
+set y_rows $y
+
+# spines: one metal3 column a net, right of the rows
+set spine_nets [unique [concat $ports $probes]]
+foreach channel $channels { set spine_nets [unique [concat $spine_nets [lindex $channel 1]]] }
+set spine_x [dict create]
+set spine_y [dict create]
+set i 0
+foreach net $spine_nets {
+  dict set spine_x $net [expr {$x_right + 1.0 + $i * $spine_pitch}]
+  dict set spine_y $net {}
+  incr i
+}
+set spine_right [expr {$x_right + 1.0 + [llength $spine_nets] * $spine_pitch}]
+proc to_spine {net x y {layer metal2}} {
+  global spine_x spine_y
+  set xs [dict get $spine_x $net]
+  if {$layer eq "metal4"} {
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $xs $y
+  } else {
+    via via2 $xs $y
+  }
+  rect $layer [expr {min($x, $xs) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xs) + 0.15}] [expr {$y + 0.15}]
+  dict lappend spine_y $net $y
+}
+
+# tracks: each pin runs on metal1 to its net's track, every track to its spine
+foreach channel $channels {
+  lassign $channel name nets y_first direction
+  set k 0
+  foreach net $nets {
+    set y_track [expr {$y_first + $direction * $k * $track_pitch}]
+    set xs {}
+    foreach entry [dict get $pins $name] {
+      lassign $entry pin_net x y_pin
+      if {$pin_net ne $net} continue
+      rect metal1 [expr {$x - 0.13}] [expr {min($y_pin, $y_track - 0.15)}] [expr {$x + 0.13}] [expr {max($y_pin, $y_track + 0.15)}]
+      via via1 $x $y_track
+      lappend xs $x
+    }
+    to_spine $net [tcl::mathfunc::min {*}$xs] $y_track
+    incr k
+  }
+}
+
+# body ties: a tap strip under each row or isolated device, n wells over the p devices
+foreach tap $taps {
+  lassign $tap kind net y x_start x_end
+  if {$kind eq "n"} {
+    rect psd $x_start [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+    rect psc [expr {$x_start + 0.07}] [expr {$y - 0.08}] [expr {$x_end - 0.07}] [expr {$y + 0.08}]
+  } else {
+    rect nsd $x_start [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+    rect nsc [expr {$x_start + 0.07}] [expr {$y - 0.08}] [expr {$x_end - 0.07}] [expr {$y + 0.08}]
+  }
+  rect metal1 [expr {$x_start + 0.02}] [expr {$y - 0.13}] [expr {$x_end - 0.02}] [expr {$y + 0.13}]
+  if {$net ne ""} {
+    via via1 [expr {$x_end - 0.2}] $y
+    to_spine $net [expr {$x_end - 0.2}] $y
+  }
+}
+foreach well $wells { rect nwell {*}$well }
+
+# CMFB capacitors in a column right of the spines: {name top bottom}
+# The top plate leaves on TopMetal1 past the metal5 plate to its own metal5 island; both plates
+# reach the spines on metal4.
+set cap_pitch [expr {$cap_l + 6.0}]
+set cap_x [expr {$spine_right + 6.0 + $cap_w / 2.0}]
+set k 0
+foreach {name top bottom} {CC1 cmfb outp CC2 cmfb outn CS1 c1b c1t CS2 c2b c2t} {
+  set cap_y [expr {4.0 + $k * $cap_pitch}]
+  set capacitor [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_l]
+  box 0 0 0 0
+  getcell $capacitor child 0 0 parent [um $cap_x] [um $cap_y]
+  identify $name
+  set plate_left [expr {$cap_x - $cap_w / 2.0 - 0.6}]
+  # bottom plate, through a metal5 tab left of the plate
+  set y_bottom [expr {$cap_y - 1.5}]
+  set tab [expr {$plate_left - 1.0}]
+  rect metal5 [expr {$tab - 0.3}] [expr {$y_bottom - 0.3}] [expr {$plate_left + 0.3}] [expr {$y_bottom + 0.3}]
+  via via4 $tab $y_bottom
+  to_spine $bottom $tab $y_bottom metal4
+  # top plate
+  set island [expr {$plate_left - 3.0}]
+  set y_top [expr {$cap_y + 1.5}]
+  rect metal6 [expr {$island - 0.9}] [expr {$y_top - 0.9}] [expr {$cap_x - $cap_w / 2.0 + 0.9}] [expr {$y_top + 0.9}]
+  rect metal5 [expr {$island - 0.9}] [expr {$y_top - 0.9}] [expr {$island + 0.9}] [expr {$y_top + 0.9}]
+  rect via5 [expr {$island - 0.31}] [expr {$y_top - 0.31}] [expr {$island + 0.31}] [expr {$y_top + 0.31}]
+  via via4 $island $y_top
+  to_spine $top $island $y_top metal4
+  incr k
+}
+
+# spines, port labels and probe labels
+dict for {net ys} $spine_y {
+  set xs [dict get $spine_x $net]
+  set low [tcl::mathfunc::min {*}$ys]
+  set high [tcl::mathfunc::max {*}$ys]
+  rect metal3 [expr {$xs - 0.15}] [expr {$low - 0.15}] [expr {$xs + 0.15}] [expr {max($high + 0.15, $low + 0.6)}]
+}
+foreach net [concat $ports $probes] {
+  set xs [dict get $spine_x $net]
+  set low [tcl::mathfunc::min {*}[dict get $spine_y $net]]
+  box [um [expr {$xs - 0.1}]] [um $low] [um [expr {$xs + 0.1}]] [um [expr {$low + 0.2}]]
+  label $net c metal3
+  if {[lsearch -exact $ports $net] >= 0} { port make }
+}
+
+select top cell
+drc check
+drc catchup
+drc count total
+puts [drc listall why]
+file mkdir build/layout
+gds write build/layout/$cell.gds
+quit -noprompt
