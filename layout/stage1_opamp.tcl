@@ -106,23 +106,21 @@ foreach {name drain gate_n gate_p source} $switches {
 
 # rows, bottom up: {kind {device ...}}; kind p_isolated gives each device its own well on its source
 # device: {name model w l {net of each contact column} {net of each gate finger}}
+# The tail sits under the pair, the shifters and booster mirrors between the booster and the
+# cascodes, and the clocked switches at the top, beside the capacitors and away from the boosters.
 set rows [list \
-  [list n [concat [list \
+  [list n [list \
     [list MT_MTC_MR_MTR nmos $tail_w $tail_l $tail_columns $tail_gates] \
     [list MPBN nmos $bias_sink_w $bias_sink_l {vss vpc} {ibias}] \
     [list MOTA nmos $booster_tail_w $booster_tail_l {vss ta} {ibias}] \
-    [list MOTB nmos $booster_tail_w $booster_tail_l {vss tb} {ibias}] \
-    [list MIRN nmos $inverter_n_w $switch_l {vss resetb} {reset}] \
-    [list MIAN nmos $inverter_n_w $switch_l {vss amplifyb} {amplify}] \
-    [list SSHn nmos $short_n_w $switch_l {outp outn} {reset}] ] $n_switches]] \
-  [list n [concat [list \
-    [list MDL nmos $pair_w $pair_l {vss vss} {vss}] \
-    [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers]] \
-    [list MDR nmos $pair_w $pair_l {vss vss} {vss}] \
+    [list MOTB nmos $booster_tail_w $booster_tail_l {vss tb} {ibias}] ]] \
+  [list n [list \
     [list MRI nmos $replica_w $replica_l {sr ibias} {vcm}] \
     [list MIR nmos $replica_w $replica_l {sq xr} {vcm}] \
-    [list MCR nmos $replica_w $replica_l {xr vbp} {xsr}] ] \
-    [unit_pairs MC nmos $cascode_w $cascode_l [expr {$cascode_fingers / 2}] xa outn gna xb outp gnb]]] \
+    [list MCR nmos $replica_w $replica_l {xr vbp} {xsr}] \
+    [list MDL nmos $pair_w $pair_l {vss vss} {vss}] \
+    [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers]] \
+    [list MDR nmos $pair_w $pair_l {vss vss} {vss}] ]] \
   [list n [list \
     [list MO1A nmos $booster_pair_w $booster_l {ta ka} {xsa}] \
     [list MO5A nmos $booster_top_w $booster_l {ka gna} {xsa}] \
@@ -132,26 +130,41 @@ set rows [list \
     [list MO6B nmos $booster_top_w $booster_l {jb db} {xsr}] \
     [list MO5B nmos $booster_top_w $booster_l {gnb kb} {xsb}] \
     [list MO1B nmos $booster_pair_w $booster_l {kb tb} {xsb}] ]] \
-  [list p [concat [list \
-    [list MPB pmos $bias_diode_w $bias_diode_l {vdd vpc} {vpc}] \
-    [list MSAS pmos $shifter_source_w $shifter_source_l {vdd xsa} {vpc}] \
-    [list MSRS pmos $shifter_source_w $shifter_source_l {vdd xsr} {vpc}] \
-    [list MSBS pmos $shifter_source_w $shifter_source_l {vdd xsb} {vpc}] \
-    [list MO3A_MO4A pmos $booster_mirror_w $booster_l {da vdd gna} {da da}] \
-    [list MO3B_MO4B pmos $booster_mirror_w $booster_l {db vdd gnb} {db db}] \
-    [list MIRP pmos $inverter_p_w $switch_l {vdd resetb} {reset}] \
-    [list MIAP pmos $inverter_p_w $switch_l {vdd amplifyb} {amplify}] \
-    [list SSHp pmos $short_p_w $switch_l {outp outn} {resetb}] ] $p_switches]] \
   [list p_isolated [list \
     [list MSA pmos $shifter_w $shifter_l {xsa vss} {xa}] \
     [list MSR pmos $shifter_reference_w $shifter_reference_l {xsr vss} {s}] \
     [list MSB pmos $shifter_w $shifter_l {xsb vss} {xb}] ]] \
   [list p [list \
-    [list MPL1_MPL2 pmos $load_w $load_l [centroid_columns ya yb vdd $load_fingers] [list vbp]] \
-    [list MPLR pmos $load_w $load_l [alternate yr vdd $replica_fingers] [list vbp]] ]] \
+    [list MO3A_MO4A pmos $booster_mirror_w $booster_l {gna vdd da} {da da}] \
+    [list MSAS pmos $shifter_source_w $shifter_source_l {vdd xsa} {vpc}] \
+    [list MSRS pmos $shifter_source_w $shifter_source_l {vdd xsr} {vpc}] \
+    [list MPB pmos $bias_diode_w $bias_diode_l {vdd vpc} {vpc}] \
+    [list MSBS pmos $shifter_source_w $shifter_source_l {vdd xsb} {vpc}] \
+    [list MO3B_MO4B pmos $booster_mirror_w $booster_l {db vdd gnb} {db db}] ]] \
+  [list n [unit_pairs MC nmos $cascode_w $cascode_l [expr {$cascode_fingers / 2}] xa outn gna xb outp gnb]] \
   [list p [concat \
     [unit_pairs MPC pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 2}] ya outn vpc yb outp vpc] \
-    [list [list MPCR pmos $pcascode_w $pcascode_l [alternate yr vbp $replica_fingers] [list vpc]]]]] ]
+    [list [list MPCR pmos $pcascode_w $pcascode_l [alternate yr vbp $replica_fingers] [list vpc]]]]] \
+  [list p [list \
+    [list MPL1_MPL2 pmos $load_w $load_l [centroid_columns ya yb vdd $load_fingers] [list vbp]] \
+    [list MPLR pmos $load_w $load_l [alternate yr vdd $replica_fingers] [list vbp]] ]] \
+  [list n [concat [list \
+    [list MIRN nmos $inverter_n_w $switch_l {vss resetb} {reset}] \
+    [list MIAN nmos $inverter_n_w $switch_l {vss amplifyb} {amplify}] \
+    [list SSHn nmos $short_n_w $switch_l {outp outn} {reset}] ] $n_switches]] \
+  [list p [concat [list \
+    [list MIRP pmos $inverter_p_w $switch_l {vdd resetb} {reset}] \
+    [list MIAP pmos $inverter_p_w $switch_l {vdd amplifyb} {amplify}] \
+    [list SSHp pmos $short_p_w $switch_l {outp outn} {resetb}] ] $p_switches]] ]
+
+# spine order, left to right; "|" leaves a wider gap
+# The a and b nets mirror about the middle so that each sees the same neighbours; the clocks keep
+# to the far side behind the supplies.
+set spine_order {
+  vcm ibias inp inn s sr sq xr vbp yr vpc |
+  outp ya gna da ka ja xa xsa ta | xsr | tb xsb xb jb kb db gnb yb outn |
+  cmfb c1t c1b c2t c2b | vss vdd | reset resetb amplify amplifyb
+}
 
 proc um {v} { return [format %.3fum $v] }
 proc rect {layer x0 y0 x1 y1} {
@@ -214,13 +227,28 @@ proc unique {values} {
   return $result
 }
 
-# stack the rows: body tap, contact channel, devices, gate channel
+proc row_width {devices gap} {
+  set width [expr {-$gap}]
+  foreach device $devices {
+    lassign $device name model w l columns
+    set width [expr {$width + ([llength $columns] - 1) * [dict get [geometry $w $l] pitch] + 0.3 + $gap}]
+  }
+  return $width
+}
+set row_right 0.0
+foreach row $rows {
+  lassign $row kind devices
+  set gap [expr {$kind eq "p_isolated" ? $well_gap : $device_gap}]
+  set row_right [expr {max($row_right, [row_width $devices $gap])}]
+}
+set x_right [expr {$row_right + 1.3}]
+
+# stack the rows, right-aligned: body tap, contact channel, devices, gate channel
 set y 0.0
 set row_index 0
 set taps {}
 set wells {}
 set channels {}
-set x_right 0.0
 foreach row $rows {
   lassign $row kind devices
   set tap_y $y
@@ -237,7 +265,8 @@ foreach row $rows {
   set y_top [expr {$sd_top + 0.3 + $max_height}]
   set gate_top [expr {$y_top + 0.75 + [llength $gate_nets] * $track_pitch}]
   set gap [expr {$kind eq "p_isolated" ? $well_gap : $device_gap}]
-  set x 0.0
+  set x [expr {$row_right - [row_width $devices $gap]}]
+  set x_start $x
   foreach device $devices {
     lassign $device name model w l columns gates
     set nf [expr {[llength $columns] - 1}]
@@ -252,32 +281,45 @@ foreach row $rows {
     set x [expr {$x + $gap}]
   }
   set x [expr {$x - $gap}]
-  set x_right [expr {max($x_right, $x)}]
   lappend channels [list sd$row_index $sd_nets [expr {$tap_y + 0.6 + ([llength $sd_nets] - 0.5) * $track_pitch}] -1]
   lappend channels [list gate$row_index $gate_nets [expr {$y_top + 0.75}] 1]
   if {$kind ne "p_isolated"} {
-    lappend taps [list $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $tap_y 0.0 $x]
+    lappend taps [list $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $tap_y $x_start $x]
+  }
+  # tall n rows get a second tap strip above, for the 20 um latch-up distance
+  if {$kind eq "n" && $max_height > 10.0} {
+    lappend taps [list n vss [expr {$gate_top + 0.3}] $x_start $x]
+    set gate_top [expr {$gate_top + 0.9}]
   }
   if {$kind eq "p"} {
-    lappend wells [list -0.5 [expr {$tap_y - 0.6}] [expr {$x + 0.5}] [expr {$gate_top - 0.3}]]
+    lappend wells [list [expr {$x_start - 0.5}] [expr {$tap_y - 0.6}] [expr {$x + 0.5}] [expr {$gate_top - 0.3}]]
   }
   set y [expr {$gate_top + $row_gap}]
   incr row_index
 }
 set y_rows $y
 
-# spines: one metal3 column a net, right of the rows
-set spine_nets [unique [concat $ports $probes]]
-foreach channel $channels { set spine_nets [unique [concat $spine_nets [lindex $channel 1]]] }
+# spines: one metal3 column for each net that leaves a channel, right of the rows
+set uses [dict create]
+foreach channel $channels { foreach net [lindex $channel 1] { dict incr uses $net } }
+foreach net [concat $ports $probes vss vdd] { dict incr uses $net 2 }
+foreach net {outp outn cmfb c1t c1b c2t c2b} { dict incr uses $net 2 }
+set spine_nets {}
+foreach net [concat $spine_order [dict keys $uses]] {
+  if {$net eq "|" || ([dict exists $uses $net] && [dict get $uses $net] > 1)} {
+    if {$net eq "|" || [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+  }
+}
 set spine_x [dict create]
 set spine_y [dict create]
-set i 0
+set xs [expr {$x_right + 0.5}]
 foreach net $spine_nets {
-  dict set spine_x $net [expr {$x_right + 1.0 + $i * $spine_pitch}]
+  if {$net eq "|"} { set xs [expr {$xs + 2 * $spine_pitch}]; continue }
+  set xs [expr {$xs + $spine_pitch}]
+  dict set spine_x $net $xs
   dict set spine_y $net {}
-  incr i
 }
-set spine_right [expr {$x_right + 1.0 + [llength $spine_nets] * $spine_pitch}]
+set spine_right [expr {$xs + $spine_pitch}]
 proc to_spine {net x y {layer metal2}} {
   global spine_x spine_y
   set xs [dict get $spine_x $net]
@@ -306,7 +348,13 @@ foreach channel $channels {
       via via1 $x $y_track
       lappend xs $x
     }
-    to_spine $net [tcl::mathfunc::min {*}$xs] $y_track
+    if {[dict exists $spine_x $net]} {
+      to_spine $net [tcl::mathfunc::min {*}$xs] $y_track
+    } else {
+      set low [tcl::mathfunc::min {*}$xs]
+      set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.4)}]
+      rect metal2 [expr {$low - 0.15}] [expr {$y_track - 0.15}] [expr {$high + 0.15}] [expr {$y_track + 0.15}]
+    }
     incr k
   }
 }
@@ -336,7 +384,7 @@ set cap_pitch [expr {$cap_l + 6.0}]
 set cap_x [expr {$spine_right + 6.0 + $cap_w / 2.0}]
 set k 0
 foreach {name top bottom} {CC1 cmfb outp CC2 cmfb outn CS1 c1b c1t CS2 c2b c2t} {
-  set cap_y [expr {4.0 + $k * $cap_pitch}]
+  set cap_y [expr {$y_rows - 6.0 - $k * $cap_pitch}]
   set capacitor [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_l]
   box 0 0 0 0
   getcell $capacitor child 0 0 parent [um $cap_x] [um $cap_y]
