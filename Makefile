@@ -25,7 +25,7 @@ ramp: setup netlist cosim
 	@echo "plot: build/ramp_tt.png"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: setup netlist cosim
+test: setup netlist cosim layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
 	for config in $(CONFIGURATIONS); do signoff run $$config || exit 1; done
