@@ -108,6 +108,7 @@ foreach {name drain gate_n gate_p source} $switches {
 # device: {name model w l {net of each contact column} {net of each gate finger}}
 # The tail sits under the pair, the shifters and booster mirrors between the booster and the
 # cascodes, and the clocked switches at the top, beside the capacitors and away from the boosters.
+# The p cascodes and the loads take two rows each, each row a common centroid of its own.
 set rows [list \
   [list n [list \
     [list MT_MTC_MR_MTR nmos $tail_w $tail_l $tail_columns $tail_gates] \
@@ -142,12 +143,15 @@ set rows [list \
     [list MSBS pmos $shifter_source_w $shifter_source_l {vdd xsb} {vpc}] \
     [list MO3B_MO4B pmos $booster_mirror_w $booster_l {db vdd gnb} {db db}] ]] \
   [list n [unit_pairs MC nmos $cascode_w $cascode_l [expr {$cascode_fingers / 2}] xa outn gna xb outp gnb]] \
+  [list p [unit_pairs MPCU pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 4}] ya outn vpc yb outp vpc]] \
   [list p [concat \
-    [unit_pairs MPC pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 2}] ya outn vpc yb outp vpc] \
+    [unit_pairs MPCL pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 4}] ya outn vpc yb outp vpc] \
     [list [list MPCR pmos $pcascode_w $pcascode_l [alternate yr vbp $replica_fingers] [list vpc]]]]] \
   [list p [list \
-    [list MPL1_MPL2 pmos $load_w $load_l [centroid_columns ya yb vdd $load_fingers] [list vbp]] \
+    [list MPL1_MPL2_lower pmos $load_w $load_l [centroid_columns ya yb vdd [expr {$load_fingers / 2}]] [list vbp]] \
     [list MPLR pmos $load_w $load_l [alternate yr vdd $replica_fingers] [list vbp]] ]] \
+  [list p [list \
+    [list MPL1_MPL2_upper pmos $load_w $load_l [centroid_columns ya yb vdd [expr {$load_fingers / 2}]] [list vbp]] ]] \
   [list n [concat [list \
     [list MIRN nmos $inverter_n_w $switch_l {vss resetb} {reset}] \
     [list MIAN nmos $inverter_n_w $switch_l {vss amplifyb} {amplify}] \
