@@ -73,6 +73,22 @@ proc pin {channel net x y} {
   dict lappend pins $channel [list $net $x $y]
 }
 
+# one generated cell for each size, under a name that says it
+# The generator names a cell by a short hash of its parameters, and a second size with the same
+# hash is drawn into the first cell; a unique name avoids that.
+set generated [dict create]
+proc generate {model w l nf} {
+  global generated
+  set name [string map {. p} ${model}_w${w}_l${l}_nf${nf}]
+  if {![dict exists $generated $name]} {
+    set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
+      viasrc 0 viadrn 0 viagate 0]
+    cellname rename $device $name
+    dict set generated $name 1
+  }
+  return $name
+}
+
 # place one device with its active top at y_top, left active edge at x_left; returns its right edge
 proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name} {
   set g [geometry $w $l]
@@ -81,8 +97,7 @@ proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name}
   set x0 [expr {$x_left + $width / 2.0}]
   set y0 [expr {$y_top - [dict get $g top]}]
   set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-  set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
-    viasrc 0 viadrn 0 viagate 0]
+  set device [generate $model $w $l $nf]
   box 0 0 0 0
   getcell $device child 0 0 parent [um $x0] [um $y0]
   identify $name

@@ -5,23 +5,26 @@
 set cell stage1_opamp
 load $cell
 
-# sizes from the schematic: finger width, length, fingers a side
+# sizes from the schematic: finger width, length, fingers (of a side, for a pair)
 set tail_w 1.0;        set tail_l 0.13
-set tail_fingers 17;   set cmfb_tail_fingers 7;   set reference_fingers 2
-set pair_w 4.0;        set pair_l 0.5;            set pair_fingers 6
-set replica_w 4.0;     set replica_l 0.5
-set cascode_w 4.0;     set cascode_l 0.5;         set cascode_fingers 8
+set tail_fingers 51;   set cmfb_tail_fingers 21
+set reference_fingers 4;       set replica_tail_fingers 6
+set pair_w 4.0;        set pair_l 0.2;            set pair_fingers 8
+set replica_w 4.0;     set replica_l 0.2
+set cascode_w 4.0;     set cascode_l 0.3;         set cascode_fingers 12
+set replica_cascode_fingers 2
 set pcascode_w 10.0;   set pcascode_l 0.5;        set pcascode_fingers 24
 set load_w 10.0;       set load_l 1.0;            set load_fingers 24
 set replica_fingers 4
-set bias_diode_w 1.2;  set bias_diode_l 1.2
+set bias_diode_w 0.3;  set bias_diode_l 0.75
 set bias_sink_w 0.4;   set bias_sink_l 0.13
 set shifter_w 8.0;     set shifter_l 1.0
-set shifter_reference_w 0.3;   set shifter_reference_l 0.18
-set shifter_source_w 0.6;      set shifter_source_l 1.2
-set booster_tail_w 0.4;        set booster_tail_l 0.13
-set booster_pair_w 2.0;        set booster_top_w 16.0;     set booster_l 1.0
-set booster_mirror_w 2.0
+set shifter_reference_w 0.4;   set shifter_reference_l 0.18
+set shifter_source_w 0.3;      set shifter_source_l 0.75;  set shifter_source_fingers 3
+set booster_tail_w 1.0;        set booster_tail_l 0.13;    set booster_tail_fingers 3
+set booster_pair_w 2.0;        set booster_pair_l 1.0
+set booster_top_w 8.0;         set booster_top_l 0.3
+set booster_mirror_w 2.0;      set booster_mirror_l 0.5
 set inverter_n_w 0.5;  set inverter_p_w 1.0;      set switch_l 0.13
 set switch_n_w 0.3;    set switch_p_w 0.6
 set short_n_w 1.0;     set short_p_w 2.0
@@ -73,22 +76,31 @@ proc alternate {a b n} {
 }
 proc repeat {net n} { return [lrepeat $n $net] }
 
-# tail row: MT and MTC share the tail node, MR and MTR sit in the middle
-set tail_side [expr {($tail_fingers + $cmfb_tail_fingers) / 4}]
-set tail_drains [concat [repeat s $tail_side] sr sq [repeat s $tail_side]]
-set tail_columns {}
-foreach drain $tail_drains { lappend tail_columns vss $drain }
-lappend tail_columns vss
-set tail_gates [repeat ibias [expr {2 * [llength $tail_drains]}]]
-set tail_fingers_on_s {}
-for {set f 0} {$f < [llength $tail_gates]} {incr f} {
-  if {[lindex $tail_columns [expr {$f | 1}]] eq "s"} { lappend tail_fingers_on_s $f }
+# tail rows: MT and MTC share the tail node, with MR in the middle of one row and MTR in the
+# middle of the other; the CMFB fingers spread evenly over each row
+proc tail_row {reference reference_fingers s_fingers cmfb_fingers} {
+  set side [expr {$s_fingers / 4}]
+  set drains [concat [repeat s $side] [repeat $reference [expr {$reference_fingers / 2}]] \
+    [repeat s [expr {$s_fingers / 2 - $side}]]]
+  set columns {}
+  foreach drain $drains { lappend columns vss $drain }
+  lappend columns vss
+  set gates [repeat ibias [expr {2 * [llength $drains]}]]
+  set on_s {}
+  for {set f 0} {$f < [llength $gates]} {incr f} {
+    if {[lindex $columns [expr {$f | 1}]] eq "s"} { lappend on_s $f }
+  }
+  set step [expr {double([llength $on_s]) / $cmfb_fingers}]
+  for {set k 0} {$k < $cmfb_fingers} {incr k} {
+    lset gates [lindex $on_s [expr {int(($k + 0.5) * $step)}]] cmfb
+  }
+  return [list $columns $gates]
 }
-# the CMFB fingers spread evenly over the tail
-set step [expr {double([llength $tail_fingers_on_s]) / $cmfb_tail_fingers}]
-for {set k 0} {$k < $cmfb_tail_fingers} {incr k} {
-  lset tail_gates [lindex $tail_fingers_on_s [expr {int(($k + 0.5) * $step)}]] cmfb
-}
+set tail_s_fingers [expr {($tail_fingers + $cmfb_tail_fingers) / 2}]
+set cmfb_lower [expr {$cmfb_tail_fingers / 2}]
+lassign [tail_row sr $reference_fingers $tail_s_fingers $cmfb_lower] tail_lower_columns tail_lower_gates
+lassign [tail_row sq $replica_tail_fingers [expr {$tail_fingers + $cmfb_tail_fingers - $tail_s_fingers}] \
+  [expr {$cmfb_tail_fingers - $cmfb_lower}]] tail_upper_columns tail_upper_gates
 
 # switches: {name drain gate source} for the n and p halves
 set switches {
@@ -106,42 +118,44 @@ foreach {name drain gate_n gate_p source} $switches {
 
 # rows, bottom up: {kind {device ...}}; kind p_isolated gives each device its own well on its source
 # device: {name model w l {net of each contact column} {net of each gate finger}}
-# The tail sits under the pair, the shifters and booster mirrors between the booster and the
+# The tail takes two rows under the pair, the shifters and booster mirrors between the booster and the
 # cascodes, and the clocked switches at the top, beside the capacitors and away from the boosters.
 # The p cascodes and the loads take two rows each, each row a common centroid of its own.
 set rows [list \
   [list n [list \
-    [list MT_MTC_MR_MTR nmos $tail_w $tail_l $tail_columns $tail_gates] \
+    [list MOTA nmos $booster_tail_w $booster_tail_l [alternate vss ta $booster_tail_fingers] {ibias}] \
+    [list MT_MTC_MR nmos $tail_w $tail_l $tail_lower_columns $tail_lower_gates] \
+    [list MOTB nmos $booster_tail_w $booster_tail_l [alternate vss tb $booster_tail_fingers] {ibias}] ]] \
+  [list n [list \
     [list MPBN nmos $bias_sink_w $bias_sink_l {vss vpc} {ibias}] \
-    [list MOTA nmos $booster_tail_w $booster_tail_l {vss ta} {ibias}] \
-    [list MOTB nmos $booster_tail_w $booster_tail_l {vss tb} {ibias}] ]] \
+    [list MT_MTC_MTR nmos $tail_w $tail_l $tail_upper_columns $tail_upper_gates] ]] \
   [list n [list \
     [list MRI nmos $replica_w $replica_l {sr ibias} {vcm}] \
     [list MIR nmos $replica_w $replica_l {sq xr} {vcm}] \
-    [list MCR nmos $replica_w $replica_l {xr vbp} {xsr}] \
+    [list MCR nmos $cascode_w $cascode_l [alternate xr vbp $replica_cascode_fingers] {xsr}] \
     [list MDL nmos $pair_w $pair_l {vss vss} {vss}] \
     [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers]] \
     [list MDR nmos $pair_w $pair_l {vss vss} {vss}] ]] \
   [list n [list \
-    [list MO1A nmos $booster_pair_w $booster_l {ta ka} {xsa}] \
-    [list MO5A nmos $booster_top_w $booster_l {ka gna} {xsa}] \
-    [list MO6A nmos $booster_top_w $booster_l {da ja} {xsr}] \
-    [list MO2A nmos $booster_pair_w $booster_l {ja ta} {xsr}] \
-    [list MO2B nmos $booster_pair_w $booster_l {tb jb} {xsr}] \
-    [list MO6B nmos $booster_top_w $booster_l {jb db} {xsr}] \
-    [list MO5B nmos $booster_top_w $booster_l {gnb kb} {xsb}] \
-    [list MO1B nmos $booster_pair_w $booster_l {kb tb} {xsb}] ]] \
+    [list MO1A nmos $booster_pair_w $booster_pair_l {ta ka} {xsa}] \
+    [list MO5A nmos $booster_top_w $booster_top_l {ka gna} {xsa}] \
+    [list MO6A nmos $booster_top_w $booster_top_l {da ja} {xsr}] \
+    [list MO2A nmos $booster_pair_w $booster_pair_l {ja ta} {xsr}] \
+    [list MO2B nmos $booster_pair_w $booster_pair_l {tb jb} {xsr}] \
+    [list MO6B nmos $booster_top_w $booster_top_l {jb db} {xsr}] \
+    [list MO5B nmos $booster_top_w $booster_top_l {gnb kb} {xsb}] \
+    [list MO1B nmos $booster_pair_w $booster_pair_l {kb tb} {xsb}] ]] \
   [list p_isolated [list \
     [list MSA pmos $shifter_w $shifter_l {xsa vss} {xa}] \
     [list MSR pmos $shifter_reference_w $shifter_reference_l {xsr vss} {s}] \
     [list MSB pmos $shifter_w $shifter_l {xsb vss} {xb}] ]] \
   [list p [list \
-    [list MO3A_MO4A pmos $booster_mirror_w $booster_l {gna vdd da} {da da}] \
-    [list MSAS pmos $shifter_source_w $shifter_source_l {vdd xsa} {vpc}] \
-    [list MSRS pmos $shifter_source_w $shifter_source_l {vdd xsr} {vpc}] \
+    [list MO3A_MO4A pmos $booster_mirror_w $booster_mirror_l {gna vdd da} {da da}] \
+    [list MSAS pmos $shifter_source_w $shifter_source_l [alternate vdd xsa $shifter_source_fingers] {vpc}] \
+    [list MSRS pmos $shifter_source_w $shifter_source_l [alternate vdd xsr $shifter_source_fingers] {vpc}] \
     [list MPB pmos $bias_diode_w $bias_diode_l {vdd vpc} {vpc}] \
-    [list MSBS pmos $shifter_source_w $shifter_source_l {vdd xsb} {vpc}] \
-    [list MO3B_MO4B pmos $booster_mirror_w $booster_l {db vdd gnb} {db db}] ]] \
+    [list MSBS pmos $shifter_source_w $shifter_source_l [alternate vdd xsb $shifter_source_fingers] {vpc}] \
+    [list MO3B_MO4B pmos $booster_mirror_w $booster_mirror_l {db vdd gnb} {db db}] ]] \
   [list n [unit_pairs MC nmos $cascode_w $cascode_l [expr {$cascode_fingers / 2}] xa outn gna xb outp gnb]] \
   [list p [unit_pairs MPCU pmos $pcascode_w $pcascode_l [expr {$pcascode_fingers / 4}] ya outn vpc yb outp vpc]] \
   [list p [concat \
@@ -200,6 +214,22 @@ proc pin {channel net x y} {
   dict lappend pins $channel [list $net $x $y]
 }
 
+# one generated cell for each size, under a name that says it
+# The generator names a cell by a short hash of its parameters, and a second size with the same
+# hash is drawn into the first cell; a unique name avoids that.
+set generated [dict create]
+proc generate {model w l nf} {
+  global generated
+  set name [string map {. p} ${model}_w${w}_l${l}_nf${nf}]
+  if {![dict exists $generated $name]} {
+    set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
+      viasrc 0 viadrn 0 viagate 0]
+    cellname rename $device $name
+    dict set generated $name 1
+  }
+  return $name
+}
+
 # place one device with its active top at y_top, left active edge at x_left; returns its right edge
 proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name} {
   set g [geometry $w $l]
@@ -208,8 +238,7 @@ proc place {kind w l nf x_left y_top sd_channel gate_channel columns gates name}
   set x0 [expr {$x_left + $width / 2.0}]
   set y0 [expr {$y_top - [dict get $g top]}]
   set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-  set device [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 topc 1 botc 0 \
-    viasrc 0 viadrn 0 viagate 0]
+  set device [generate $model $w $l $nf]
   box 0 0 0 0
   getcell $device child 0 0 parent [um $x0] [um $y0]
   identify $name

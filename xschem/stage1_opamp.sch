@@ -4,43 +4,43 @@ K {}
 V {}
 S {}
 E {}
-T {tail reference, all of ibias; MRI holds its drain at the tail voltage, so the 12 to 1 ratio holds even in triode} 90 -20 0 0 0.15 0.15 {}
-T {one input finger at the pair density, copies the tail node onto the drain of MR} 90 180 0 0 0.15 0.15 {}
-T {fixed tail 17 fingers, 85 uA at 10 uA in; L 0.13 for the highest gate voltage at ff_hot} 90 380 0 0 0.15 0.15 {}
-T {CMFB tail 7 fingers, 35 uA at its nominal gate (the ibias level)} 90 580 0 0 0.15 0.15 {}
-T {input 60 uA, gm 0.92 mS at ss_cold with 7.8 uA in; W*L 12 um2 for 1.5 mV offset sigma} 90 780 0 0 0.15 0.15 {}
+T {tail reference, all of ibias (11.8 uA at tt) in 4 fingers; MRI holds its drain at the tail voltage, so the 72 to 4 ratio of MT and MTC holds even in triode} 90 -20 0 0 0.15 0.15 {}
+T {one finger of the input pair, copies the tail node onto the drain of MR} 90 180 0 0 0.15 0.15 {}
+T {fixed tail 51 fingers, 145 uA at tt; L 0.13 for the highest gate voltage at ff_hot; s at 0.16 V (tt), 0.11 V (ss_cold), 0.22 V (ff_hot)} 90 380 0 0 0.15 0.15 {}
+T {CMFB tail 21 fingers, 58 uA at tt at its nominal gate (the ibias level)} 90 580 0 0 0.15 0.15 {}
+T {input 101 uA, gm 1.80 mS at tt and 1.47 mS at ss_cold for a 36 MHz loop crossover; L 0.2 for its higher threshold, so Vgs stays 0.38 V at ff_hot and the cascode keeps room at the lowest output; 8 fingers of 4 um} 90 780 0 0 0.15 0.15 {}
 T {matched to M1, own instance for the common centroid} 90 980 0 0 0.15 0.15 {}
-T {boosted cascode at 1.9 uA/um, vdsat 0.11 V at ss_cold} 790 -20 0 0 0.15 0.15 {}
-T {boosted cascode at 1.9 uA/um, vdsat 0.11 V at ss_cold} 790 180 0 0 0.15 0.15 {}
-T {cascode 24 x 10 um at 0.25 uA/um, vdsat 0.10 V, gm/gds 120} 790 380 0 0 0.15 0.15 {}
-T {cascode 24 x 10 um at 0.25 uA/um, vdsat 0.10 V, gm/gds 120} 790 580 0 0 0.15 0.15 {}
-T {load, L 1 um for gm/gds 34 at 0.13 V (ss_cold); 0.21 V at ff 1.08 V} 790 780 0 0 0.15 0.15 {}
-T {load, L 1 um for gm/gds 34 at 0.13 V (ss_cold); 0.21 V at ff 1.08 V} 790 980 0 0 0.15 0.15 {}
-T {replica half circuit at one sixth sets the load gate vbp} 1490 -20 0 0 0.15 0.15 {}
-T {replica input finger, gate at vcm} 1490 180 0 0 0.15 0.15 {}
-T {replica cascode, gate on the booster reference near the cascode gate level} 1490 380 0 0 0.15 0.15 {}
+T {boosted cascode 12 fingers of 4 um, vds 0.27 V at tt; W/L 160 for a low vdsat at the lowest output, 14 um2 of gate for a fast booster} 790 -20 0 0 0.15 0.15 {}
+T {boosted cascode 12 fingers of 4 um, as MC1} 790 180 0 0 0.15 0.15 {}
+T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 380 0 0 0.15 0.15 {}
+T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 580 0 0 0.15 0.15 {}
+T {load 24 x 10 um, L 1 um; 0.19 V across at tt, 0.13 V at ss_cold, 0.21 V at ff 1.08 V} 790 780 0 0 0.15 0.15 {}
+T {load 24 x 10 um, L 1 um; 0.19 V across at tt, 0.13 V at ss_cold, 0.21 V at ff 1.08 V} 790 980 0 0 0.15 0.15 {}
+T {replica half circuit at one sixth sets the load gate vbp; 6 tail fingers, 16.9 uA at tt} 1490 -20 0 0 0.15 0.15 {}
+T {replica input, one finger of M1, gate at vcm} 1490 180 0 0 0.15 0.15 {}
+T {replica cascode, 2 fingers of MC1, gate on the booster reference near the cascode gate level} 1490 380 0 0 0.15 0.15 {}
 T {replica cascode, 4 fingers} 1490 580 0 0 0.15 0.15 {}
 T {replica load, 4 fingers, diode connected through MPCR} 1490 780 0 0 0.15 0.15 {}
-T {cascode bias diode, 2 uA, leaves 0.13 to 0.21 V across the loads} 1490 980 0 0 0.15 0.15 {}
-T {about 2 uA for the cascode bias} 1490 1180 0 0 0.15 0.15 {}
-T {shifts the cascode source up into the booster, 1 uA} 2190 -20 0 0 0.15 0.15 {}
-T {shifter current 1 uA} 2190 180 0 0 0.15 0.15 {}
-T {shifts the cascode source up into the booster, 1 uA} 2190 380 0 0 0.15 0.15 {}
-T {shifter current 1 uA} 2190 580 0 0 0.15 0.15 {}
-T {reference shifter on the tail node; short and narrow so the input pair keeps 0.14 to 0.16 V at every corner} 2190 780 0 0 0.15 0.15 {}
-T {shifter current 1 uA} 2190 980 0 0 0.15 0.15 {}
-T {booster tail 2 uA} 2890 -20 0 0 0.15 0.15 {}
-T {booster pair, self-cascoded with MO5A for 30 dB} 2890 180 0 0 0.15 0.15 {}
-T {self-cascode top, 8 times wider} 2890 380 0 0 0.15 0.15 {}
+T {cascode bias diode, 1.6 uA at tt; L 0.75 leaves 0.19 V across the loads at tt, 0.13 V at ss_cold and 0.21 V at ff 1.08 V} 1490 980 0 0 0.15 0.15 {}
+T {about 1.6 uA for the cascode bias} 1490 1180 0 0 0.15 0.15 {}
+T {shifts the cascode source up into the booster, 4.7 uA at tt} 2190 -20 0 0 0.15 0.15 {}
+T {follower current, 3 fingers of MPB, 4.7 uA at tt; keeps the follower pole far above the booster crossover} 2190 180 0 0 0.15 0.15 {}
+T {shifts the cascode source up into the booster, 4.7 uA at tt} 2190 380 0 0 0.15 0.15 {}
+T {follower current, 3 fingers of MPB, 4.7 uA at tt} 2190 580 0 0 0.15 0.15 {}
+T {reference shifter on the tail node; short and narrow so the input pair keeps 0.145 V (ss_cold) to 0.18 V (ff_hot) across it} 2190 780 0 0 0.15 0.15 {}
+T {shifter current, as MSAS} 2190 980 0 0 0.15 0.15 {}
+T {booster tail 3 fingers, 11 uA at tt; the booster loop crosses at 120 to 135 MHz, well above the main loop and below the cascode pole} 2890 -20 0 0 0.15 0.15 {}
+T {booster pair, self-cascoded with MO5A for 28 dB of loop gain} 2890 180 0 0 0.15 0.15 {}
+T {self-cascode top, 4 times wider and short, so the follower sees little gate} 2890 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 2890 580 0 0 0.15 0.15 {}
-T {booster mirror} 2890 980 0 0 0.15 0.15 {}
-T {booster output} 2890 1180 0 0 0.15 0.15 {}
-T {booster tail 2 uA} 3590 -20 0 0 0.15 0.15 {}
-T {booster pair, self-cascoded with MO5B for 30 dB} 3590 180 0 0 0.15 0.15 {}
-T {self-cascode top, 8 times wider} 3590 380 0 0 0.15 0.15 {}
+T {booster mirror, L 0.5 puts its pole well above the booster crossover (65 deg at ss_cold)} 2890 980 0 0 0.15 0.15 {}
+T {booster output, as MO3A} 2890 1180 0 0 0.15 0.15 {}
+T {booster tail 3 fingers, 11 uA at tt, as MOTA} 3590 -20 0 0 0.15 0.15 {}
+T {booster pair, self-cascoded with MO5B for 28 dB of loop gain} 3590 180 0 0 0.15 0.15 {}
+T {self-cascode top, 4 times wider and short, so the follower sees little gate} 3590 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 3590 580 0 0 0.15 0.15 {}
-T {booster mirror} 3590 980 0 0 0.15 0.15 {}
-T {booster output} 3590 1180 0 0 0.15 0.15 {}
+T {booster mirror, L 0.5 puts its pole well above the booster crossover} 3590 980 0 0 0.15 0.15 {}
+T {booster output, as MO3B} 3590 1180 0 0 0.15 0.15 {}
 T {sense cap 38 fF against about 40 fF of CMFB gate} 4290 -20 0 0 0.15 0.15 {}
 T {sense cap 38 fF} 4290 180 0 0 0.15 0.15 {}
 T {refresh cap 38 fF, halves the common-mode error each conversion} 4290 380 0 0 0.15 0.15 {}
@@ -49,6 +49,8 @@ T {reset complement} 4290 780 0 0 0.15 0.15 {}
 T {amplify complement} 4290 1180 0 0 0.15 0.15 {}
 T {small switches for little charge injection; 30 kohm at ss_cold still settles 38 fF within a tick} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
+T {reference self-cascode top, as MO5A} 2890 780 0 0 0.15 0.15 {}
+T {reference self-cascode top, as MO5B} 3590 780 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -59,42 +61,42 @@ C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=ibias}
 C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=vcm}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRI l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRI l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l5 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=0.13u w=17u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=0.13u w=51u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l10 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTC l=0.13u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTC l=0.13u w=21u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l13 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l14 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 l=0.2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l18 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M2 l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M2 l=0.2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l22 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MC1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MC1 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l25 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l26 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l27 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MC2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MC2 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l29 sig_type=std_logic lab=gnb}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l31 sig_type=std_logic lab=xb}
@@ -119,17 +121,17 @@ C {devices/lab_pin.sym} 680 1000 0 0 {name=l45 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l47 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 720 1000 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MTR l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MTR l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l49 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l50 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MIR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MIR l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l53 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l54 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l55 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MCR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MCR l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l57 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l58 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l59 sig_type=std_logic lab=xr}
@@ -144,7 +146,7 @@ C {devices/lab_pin.sym} 1380 800 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=yr}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPB l=1.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPB l=0.75u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l69 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1420 970 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l71 sig_type=std_logic lab=vpc}
@@ -159,7 +161,7 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l77 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l78 sig_type=std_logic lab=xsa}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l80 sig_type=std_logic lab=xsa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MSAS l=1.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MSAS l=0.75u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l81 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l83 sig_type=std_logic lab=xsa}
@@ -169,22 +171,22 @@ C {devices/lab_pin.sym} 2080 400 0 0 {name=l85 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l86 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l88 sig_type=std_logic lab=xsb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MSBS l=1.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MSBS l=0.75u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l89 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l91 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MSR l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MSR l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 800 0 0 {name=l93 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 2120 770 0 1 {name=l94 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2120 830 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 800 0 1 {name=l96 sig_type=std_logic lab=xsr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MSRS l=1.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MSRS l=0.75u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1000 0 0 {name=l97 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 2120 970 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 1030 0 1 {name=l99 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2120 1000 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MOTA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MOTA l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l101 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l102 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l103 sig_type=std_logic lab=vss}
@@ -194,7 +196,7 @@ C {devices/lab_pin.sym} 2780 200 0 0 {name=l105 sig_type=std_logic lab=xsa}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l106 sig_type=std_logic lab=ka}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=l107 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 2820 200 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MO5A l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MO5A l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l109 sig_type=std_logic lab=xsa}
 C {devices/lab_pin.sym} 2820 370 0 1 {name=l110 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l111 sig_type=std_logic lab=ka}
@@ -204,22 +206,22 @@ C {devices/lab_pin.sym} 2780 600 0 0 {name=l113 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l114 sig_type=std_logic lab=ja}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l115 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MO6A l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MO6A l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 800 0 0 {name=l117 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2820 770 0 1 {name=l118 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l119 sig_type=std_logic lab=ja}
 C {devices/lab_pin.sym} 2820 800 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MO3A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MO3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1000 0 0 {name=l121 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 2820 970 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l123 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 2820 1000 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MO4A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MO4A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l125 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l127 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MOTB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MOTB l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l129 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l130 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l131 sig_type=std_logic lab=vss}
@@ -229,7 +231,7 @@ C {devices/lab_pin.sym} 3480 200 0 0 {name=l133 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l134 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} 3520 230 0 1 {name=l135 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 3520 200 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MO5B l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MO5B l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 400 0 0 {name=l137 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 3520 370 0 1 {name=l138 sig_type=std_logic lab=gnb}
 C {devices/lab_pin.sym} 3520 430 0 1 {name=l139 sig_type=std_logic lab=kb}
@@ -239,17 +241,17 @@ C {devices/lab_pin.sym} 3480 600 0 0 {name=l141 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 3520 570 0 1 {name=l142 sig_type=std_logic lab=jb}
 C {devices/lab_pin.sym} 3520 630 0 1 {name=l143 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 3520 600 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 800 0 0 {name=MO6B l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 800 0 0 {name=MO6B l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l145 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l146 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l147 sig_type=std_logic lab=jb}
 C {devices/lab_pin.sym} 3520 800 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1000 0 0 {name=MO3B l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1000 0 0 {name=MO3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 1000 0 0 {name=l149 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 3520 970 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3520 1030 0 1 {name=l151 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 3520 1000 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=MO4B l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=MO4B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 1200 0 0 {name=l153 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 3520 1170 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3520 1230 0 1 {name=l155 sig_type=std_logic lab=gnb}
