@@ -44,11 +44,14 @@ DRAWN := bias stage1_opamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py layout/png.py
+# always remade (seconds), so a GDS from a bare Magic run never skips the KLayout step
+build/layout/%.gds: layout/%.tcl layout/extblock.py layout/png.py FORCE
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 || (tail -20 build/layout/$*.magic.log; exit 1)
 	@grep -q "No errors found" build/layout/$*.magic.log || (grep -A2 "DRC errors" build/layout/$*.magic.log; exit 1)
 	klayout -b -r layout/extblock.py -rd gds=$@
 	klayout -b -r layout/png.py -rd gds=$@ -rd png=doc/layout_$*.png
+
+FORCE:
 
 -include rtl/rtl.mk
