@@ -6,12 +6,22 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 GROWTH_UM = 0.18
 
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
-if not bodies.is_empty():
-    grown = bodies.sized(int(round(GROWTH_UM / layout.dbu)))
-    top.shapes(layout.layer(*EXTBLOCK)).insert(grown)
-layout.write(gds)
-print(f"{gds}: EXTBlock over {bodies.count()} resistor bodies")
+
+def add_extblock(layout):
+    top = layout.top_cell()
+    bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
+    if not bodies.is_empty():
+        top.shapes(layout.layer(*EXTBLOCK)).insert(bodies.sized(int(round(GROWTH_UM / layout.dbu))))
+    return bodies.count()
+
+
+def main(path):
+    layout = db.Layout()
+    layout.read(path)
+    count = add_extblock(layout)
+    layout.write(path)
+    print(f"{path}: EXTBlock over {count} resistor bodies")
+
+
+if "gds" in globals():
+    main(gds)  # noqa: F821, set by klayout -rd
