@@ -282,6 +282,7 @@ set row_index 0
 set taps {}
 set wells {}
 set channels {}
+set row_extents {}
 foreach row $rows {
   lassign $row kind devices
   set tap_y $y
@@ -327,6 +328,7 @@ foreach row $rows {
   if {$kind eq "p"} {
     lappend wells [list [expr {$x_start - 0.5}] [expr {$tap_y - 0.6}] [expr {$x + 0.5}] [expr {$gate_top - 0.3}]]
   }
+  lappend row_extents [list $x_start $gate_top]
   set y [expr {$gate_top + $row_gap}]
   incr row_index
 }
@@ -357,8 +359,6 @@ proc to_spine {net x y {layer metal2}} {
   global spine_x spine_y
   set xs [dict get $spine_x $net]
   if {$layer eq "metal4"} {
-    via via3 $x $y
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via via3 $xs $y
   } else {
     via via2 $xs $y
@@ -410,34 +410,39 @@ foreach tap $taps {
 }
 foreach well $wells { rect nwell {*}$well }
 
-# CMFB capacitors in a column right of the spines: {name top bottom}
+# CMFB capacitors: a 2 x 2 block, each pair on a diagonal, left of the narrow top rows and above
+# every row that reaches under it: {name top bottom column row}
 # The top plate leaves on TopMetal1 past the metal5 plate to its own metal5 island; both plates
-# reach the spines on metal4.
-set cap_pitch [expr {$cap_l + 6.0}]
-set cap_x [expr {$spine_right + 6.0 + $cap_w / 2.0}]
-set k 0
-foreach {name top bottom} {CC1 cmfb outp CC2 cmfb outn CS1 c1b c1t CS2 c2b c2t} {
-  set cap_y [expr {$y_rows - 6.0 - $k * $cap_pitch}]
+# reach the spines on metal4, the right column's leads 0.6 um inside the left column's.
+set cap_unit [expr {$cap_w + 4.7}]
+set block_right [expr {2 * $cap_unit + 1.2}]
+set block_bottom 0.0
+foreach extent $row_extents {
+  lassign $extent x_start top
+  if {$x_start < $block_right + 1.5} { set block_bottom [expr {max($block_bottom, $top + 1.5)}] }
+}
+foreach {name top bottom column row} {CC1 cmfb outp 0 0  CS1 c1b c1t 1 0  CS2 c2b c2t 0 1  CC2 cmfb outn 1 1} {
+  set cap_x [expr {3.5 + 0.6 + $cap_w / 2.0 + $column * ($cap_unit + 1.2)}]
+  set cap_y [expr {$block_bottom + $cap_l / 2.0 + 0.6 + $row * ($cap_l + 2.7)}]
   set capacitor [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_l]
   box 0 0 0 0
   getcell $capacitor child 0 0 parent [um $cap_x] [um $cap_y]
   identify $name
   set plate_left [expr {$cap_x - $cap_w / 2.0 - 0.6}]
   # bottom plate, through a metal5 tab left of the plate
-  set y_bottom [expr {$cap_y - 1.5}]
+  set y_bottom [expr {$cap_y - 1.5 + 0.6 * $column}]
   set tab [expr {$plate_left - 1.0}]
   rect metal5 [expr {$tab - 0.3}] [expr {$y_bottom - 0.3}] [expr {$plate_left + 0.3}] [expr {$y_bottom + 0.3}]
   via via4 $tab $y_bottom
   to_spine $bottom $tab $y_bottom metal4
   # top plate
-  set island [expr {$plate_left - 3.0}]
-  set y_top [expr {$cap_y + 1.5}]
+  set island [expr {$plate_left - 2.6}]
+  set y_top [expr {$cap_y + 1.4 - 0.6 * $column}]
   rect metal6 [expr {$island - 0.9}] [expr {$y_top - 0.9}] [expr {$cap_x - $cap_w / 2.0 + 0.9}] [expr {$y_top + 0.9}]
   rect metal5 [expr {$island - 0.9}] [expr {$y_top - 0.9}] [expr {$island + 0.9}] [expr {$y_top + 0.9}]
   rect via5 [expr {$island - 0.31}] [expr {$y_top - 0.31}] [expr {$island + 0.31}] [expr {$y_top + 0.31}]
   via via4 $island $y_top
   to_spine $top $island $y_top metal4
-  incr k
 }
 
 # spines, port labels and probe labels
