@@ -10,11 +10,11 @@ set core_p_w 2.0;      set core_p_l 2.0
 set kick_pull_w 0.15;  set kick_pull_l 10.0
 set kick_hold_w 1.0;   set kick_hold_l 2.0
 set start_w 0.5;       set start_l 1.0
-set inv_p_w 0.5;       set inv_n_w 0.3
+set inverter_p_w 0.5;       set inverter_n_w 0.3
 set gate_n_w 0.5;      set gate_p_w 0.5;      set park_w 0.3
 set switch_l 0.13
 set mirror_w 1.0;      set mirror_l 2.0
-set res_w 0.5;         set res_l 27.5
+set resistor_w 0.5;         set resistor_l 27.5
 
 # rows, bottom up: {kind {device ...}}
 # device: {name model w l {net of each contact column} {net of each gate finger}}
@@ -25,14 +25,14 @@ set rows [list \
     [list M1 nmos $core_n_w $core_n_l {vss nbias} {nbias}] \
     [list M2b nmos $core_n_w $core_n_l {rsource pbias rsource} {nbias nbias}] \
     [list M7 nmos $start_w $start_l {nbias pbias} {kick}] \
-    [list M9 nmos $inv_n_w $switch_l {vss speed_b} {speed}] \
+    [list M9 nmos $inverter_n_w $switch_l {vss speed_b} {speed}] \
     [list M10 nmos $gate_n_w $switch_l {pbias pswitched} {speed}] ]] \
   [list p [list \
     [list M5 pmos $kick_pull_w $kick_pull_l {vdd kick} {vss}] \
     [list M34 pmos $core_p_w $core_p_l {nbias vdd pbias} {pbias pbias}] \
     [list M13to16 pmos $mirror_w $mirror_l {iopamp vdd ipreamp vdd iopamp vdd ipreamp vdd iopamp} \
        {pswitched pswitched pbias pswitched pbias pswitched pswitched pswitched}] \
-    [list M8 pmos $inv_p_w $switch_l {vdd speed_b} {speed}] \
+    [list M8 pmos $inverter_p_w $switch_l {vdd speed_b} {speed}] \
     [list M11 pmos $gate_p_w $switch_l {pbias pswitched} {speed_b}] \
     [list M12 pmos $park_w $switch_l {vdd pswitched} {speed}] ]] ]
 
@@ -233,24 +233,24 @@ foreach tap $taps {
 
 # source resistor, right of the spines, with its guard ring on vss
 set spine_right [expr {$x_right + 1.0 + [llength $spine_nets] * $spine_pitch}]
-set resistor [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l bar 0]
-set res_x [expr {$spine_right + 2.0}]
-set res_y [expr {$res_l / 2.0 + 1.0}]
+set resistor [magic::gencell_makecell sg13g2::rppd w $resistor_w l $resistor_l bar 0]
+set resistor_x [expr {$spine_right + 2.0}]
+set resistor_y [expr {$resistor_l / 2.0 + 1.0}]
 box 0 0 0 0
-getcell $resistor child 0 0 parent [um $res_x] [um $res_y]
+getcell $resistor child 0 0 parent [um $resistor_x] [um $resistor_y]
 identify R1
 # The generator's metal2 terminal pads are below the minimum area; the metal2 leads cover them.
 # Leads reach the spines on metal4, over the ends of the channel tracks.
-set end [expr {$res_l / 2.0 + 0.24}]
-set lead_x [expr {$res_x - 1.4}]
+set end [expr {$resistor_l / 2.0 + 0.24}]
+set lead_x [expr {$resistor_x - 1.4}]
 foreach {net dy} [list rsource $end vss [expr {-$end}]] {
-  rect metal2 [expr {$lead_x - 0.15}] [expr {$res_y + $dy - 0.15}] [expr {$res_x + 0.18}] [expr {$res_y + $dy + 0.15}]
-  to_spine $net $lead_x [expr {$res_y + $dy}] metal4
+  rect metal2 [expr {$lead_x - 0.15}] [expr {$resistor_y + $dy - 0.15}] [expr {$resistor_x + 0.18}] [expr {$resistor_y + $dy + 0.15}]
+  to_spine $net $lead_x [expr {$resistor_y + $dy}] metal4
 }
-rect metal1 [expr {$res_x - 0.89}] [expr {$res_y - 0.3}] [expr {$res_x - 0.63}] [expr {$res_y + 0.3}]
-via via1 [expr {$res_x - 0.76}] $res_y
-rect metal2 [expr {$lead_x - 0.15}] [expr {$res_y - 0.15}] [expr {$res_x - 0.76}] [expr {$res_y + 0.15}]
-to_spine vss $lead_x $res_y metal4
+rect metal1 [expr {$resistor_x - 0.89}] [expr {$resistor_y - 0.3}] [expr {$resistor_x - 0.63}] [expr {$resistor_y + 0.3}]
+via via1 [expr {$resistor_x - 0.76}] $resistor_y
+rect metal2 [expr {$lead_x - 0.15}] [expr {$resistor_y - 0.15}] [expr {$resistor_x - 0.76}] [expr {$resistor_y + 0.15}]
+to_spine vss $lead_x $resistor_y metal4
 
 # spines and port labels
 dict for {net ys} $spine_y {
