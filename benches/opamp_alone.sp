@@ -68,6 +68,13 @@ vbreak_p gate_p sumn dc 0 ac 0
 iinject_n 0 sump dc 0 ac 0
 iinject_p 0 sumn dc 0 ac 0
 
+* booster loops: current into the cascode gates, and capacitors that hold the boosters' inputs
+* for the open-loop run only
+ibooster_a 0 xopamp.gna dc 0 ac 0
+ibooster_b 0 xopamp.gnb dc 0 ac 0
+cbooster_open_a xopamp.xsa 0 1e-15
+cbooster_open_b xopamp.xsb 0 1e-15
+
 * DC paths for the AC analysis: each Cf and CMFB capacitor gets 100 Mohm in series with a source
 * at its voltage; they open 1 ns into the transient
 vrelease release 0 pwl(0 1 1n 0)
@@ -98,7 +105,7 @@ alter vhold_cs2 dc = $&refresh
 * two conversions at zero residue, then the step
 let stop = 84.5 * tick_value
 let step = tick_value / 50
-save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) i(vbreak_n) i(vbreak_p) i(vsupply)
+save v(xopamp.gna) v(xopamp.gnb) v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) i(vbreak_n) i(vbreak_p) i(vsupply)
 save v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
 tran $&step $&stop
 
@@ -182,5 +189,28 @@ meas ac crossover_phase find loop_phase when loop_db=0
 let phase_margin_deg = 180 + crossover_phase
 let crossover_mhz = crossover / 1e6
 print phase_margin_deg crossover_mhz
+
+* booster loops by Blackman's formula, as in the loop bench
+alter iinject_n ac = 0
+alter iinject_p ac = 0
+alter ibooster_a ac = 0.5
+alter ibooster_b ac = -0.5
+alter cbooster_open_a c = 1
+alter cbooster_open_b c = 1
+ac dec 20 1meg 10g
+let impedance_open = v(xopamp.gna) - v(xopamp.gnb)
+set open_run = $curplot
+alter cbooster_open_a c = 1e-15
+alter cbooster_open_b c = 1e-15
+ac dec 20 1meg 10g
+let impedance_closed = v(xopamp.gna) - v(xopamp.gnb)
+let booster_loop = {$open_run}.impedance_open / impedance_closed - 1
+let booster_loop_db = db(booster_loop)
+let booster_loop_phase = 180 * cph(booster_loop) / pi
+meas ac booster_crossover when booster_loop_db=0
+meas ac booster_crossover_phase find booster_loop_phase when booster_loop_db=0
+let booster_phase_margin_deg = 180 + booster_crossover_phase
+let booster_crossover_mhz = booster_crossover / 1e6
+print booster_phase_margin_deg booster_crossover_mhz
 .endc
 .end

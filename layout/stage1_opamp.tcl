@@ -32,7 +32,7 @@ set cap_w 5.0;         set cap_l 5.0
 
 set ports {inp inn outp outn amplify reset ibias vcm vdd vss}
 # inner nets that the benches probe
-set probes {cmfb c1t c1b c2t c2b}
+set probes {cmfb c1t c1b c2t c2b gna gnb xsa xsb}
 
 set device_gap 0.8
 set well_gap 4.0
