@@ -102,7 +102,7 @@ lassign [tail_row sr $reference_fingers $tail_s_fingers $cmfb_lower] tail_lower_
 lassign [tail_row sq $replica_tail_fingers [expr {$tail_fingers + $cmfb_tail_fingers - $tail_s_fingers}] \
   [expr {$cmfb_tail_fingers - $cmfb_lower}]] tail_upper_columns tail_upper_gates
 
-# switches: {name drain gate source} for the n and p halves
+# switches: {name drain n-gate p-gate source}, each an n and a p device
 set switches {
   S1R c1t reset resetb vcm   S1B c1b reset resetb ibias
   S1A c1t amplify amplifyb outp   S1C c1b amplify amplifyb cmfb
