@@ -161,7 +161,7 @@ foreach row $rows {
   incr row_index
 }
 
-# spines: one metal3 column a net, right of the rows
+# spines: one metal3 column a net
 set spine_nets $ports
 foreach channel $channels {
   foreach net [lindex $channel 1] {
@@ -170,9 +170,11 @@ foreach channel $channels {
 }
 set spine_x [dict create]
 set spine_y [dict create]
+# The spines run on metal3 over the right-hand end of the rows, which use metal1 and metal2 only.
 set i 0
+set spine_left [expr {$x_right - [llength $spine_nets] * $spine_pitch}]
 foreach net $spine_nets {
-  dict set spine_x $net [expr {$x_right + 1.0 + $i * $spine_pitch}]
+  dict set spine_x $net [expr {$spine_left + $i * $spine_pitch}]
   dict set spine_y $net {}
   incr i
 }
@@ -232,7 +234,7 @@ foreach tap $taps {
 }
 
 # source resistor, right of the spines, with its guard ring on vss
-set spine_right [expr {$x_right + 1.0 + [llength $spine_nets] * $spine_pitch}]
+set spine_right $x_right
 set resistor [magic::gencell_makecell sg13g2::rppd w $resistor_w l $resistor_l bar 0]
 set resistor_x [expr {$spine_right + 2.0}]
 set resistor_y [expr {$resistor_l / 2.0 + 1.0}]

@@ -334,7 +334,7 @@ foreach row $rows {
 }
 set y_rows $y
 
-# spines: one metal3 column for each net that leaves a channel, right of the rows
+# spines: one metal3 column for each net that leaves a channel
 set uses [dict create]
 foreach channel $channels { foreach net [lindex $channel 1] { dict incr uses $net } }
 foreach net [concat $ports $probes vss vdd] { dict incr uses $net 2 }
@@ -347,7 +347,12 @@ foreach net [concat $spine_order [dict keys $uses]] {
 }
 set spine_x [dict create]
 set spine_y [dict create]
-set xs [expr {$x_right + 0.5}]
+# The spines run on metal3 over the right-hand ends of the rows, which use metal1 and metal2 only.
+set spine_width 0.0
+foreach net $spine_nets {
+  set spine_width [expr {$spine_width + ($net eq "|" ? 2 : 1) * $spine_pitch}]
+}
+set xs [expr {$x_right - $spine_width}]
 foreach net $spine_nets {
   if {$net eq "|"} { set xs [expr {$xs + 2 * $spine_pitch}]; continue }
   set xs [expr {$xs + $spine_pitch}]
@@ -382,6 +387,8 @@ foreach channel $channels {
       lappend xs $x
     }
     if {[dict exists $spine_x $net]} {
+      rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y_track - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y_track + 0.15}]
       to_spine $net [tcl::mathfunc::min {*}$xs] $y_track
     } else {
       set low [tcl::mathfunc::min {*}$xs]
