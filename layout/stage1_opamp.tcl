@@ -35,6 +35,8 @@ set ports {inp inn outp outn amplify reset ibias vcm vdd vss}
 set probes {cmfb c1t c1b c2t c2b gna gnb xsa xsb}
 
 set device_gap 0.8
+# the pair's dummies sit at the least active spacing that leaves room for the metal1 columns
+set dummy_gap 0.3
 set well_gap 4.0
 set row_gap 1.2
 set track_pitch 0.6
@@ -117,7 +119,7 @@ foreach {name drain gate_n gate_p source} $switches {
 }
 
 # rows, bottom up: {kind {device ...}}; kind p_isolated gives each device its own well on its source
-# device: {name model w l {net of each contact column} {net of each gate finger}}
+# device: {name model w l {net of each contact column} {net of each gate finger} ?gap after?}
 # The tail takes two rows under the pair, the shifters and booster mirrors between the booster and the
 # cascodes, and the clocked switches at the top, beside the capacitors and away from the boosters.
 # The p cascodes and the loads take two rows each, each row a common centroid of its own.
@@ -133,8 +135,9 @@ set rows [list \
     [list MRI nmos $replica_w $replica_l {sr ibias} {vcm}] \
     [list MIR nmos $replica_w $replica_l {sq xr} {vcm}] \
     [list MCR nmos $cascode_w $cascode_l [alternate xr vbp $replica_cascode_fingers] {xsr}] \
-    [list MDL nmos $pair_w $pair_l {vss vss} {vss}] \
-    [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers]] \
+    [list MDL nmos $pair_w $pair_l {vss vss} {vss} $dummy_gap] \
+    [list M1_M2 nmos $pair_w $pair_l [centroid_columns xa xb s $pair_fingers] [centroid_gates inp inn $pair_fingers] \
+      $dummy_gap] \
     [list MDR nmos $pair_w $pair_l {vss vss} {vss}] ]] \
   [list n [list \
     [list MO1A nmos $booster_pair_w $booster_pair_l {ta ka} {xsa}] \
@@ -260,11 +263,14 @@ proc unique {values} {
   return $result
 }
 
+proc gap_after {device gap} {
+  return [expr {[llength $device] > 6 ? [lindex $device 6] : $gap}]
+}
 proc row_width {devices gap} {
-  set width [expr {-$gap}]
+  set width [expr {-[gap_after [lindex $devices end] $gap]}]
   foreach device $devices {
     lassign $device name model w l columns
-    set width [expr {$width + ([llength $columns] - 1) * [dict get [geometry $w $l] pitch] + 0.3 + $gap}]
+    set width [expr {$width + ([llength $columns] - 1) * [dict get [geometry $w $l] pitch] + 0.3 + [gap_after $device $gap]}]
   }
   return $width
 }
@@ -312,9 +318,9 @@ foreach row $rows {
       pin sd$row_index [lindex $columns 0] [expr {$x + 0.5}] $tap_y
       lappend wells [list [expr {$x_left - 0.5}] [expr {$tap_y - 0.6}] [expr {$x + 1.3}] [expr {$gate_top - 0.3}]]
     }
-    set x [expr {$x + $gap}]
+    set x [expr {$x + [gap_after $device $gap]}]
   }
-  set x [expr {$x - $gap}]
+  set x [expr {$x - [gap_after [lindex $devices end] $gap]}]
   lappend channels [list sd$row_index $sd_nets [expr {$tap_y + 0.6 + ([llength $sd_nets] - 0.5) * $track_pitch}] -1]
   lappend channels [list gate$row_index $gate_nets [expr {$y_top + 0.75}] 1]
   if {$kind ne "p_isolated"} {
