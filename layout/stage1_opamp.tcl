@@ -30,6 +30,12 @@ set switch_n_w 0.3;    set switch_p_w 0.6
 set short_n_w 1.0;     set short_p_w 2.0
 set cap_w 5.0;         set cap_l 5.0
 
+# The p cascodes and loads split over two rows of a b b a units, the n cascodes over one.
+foreach {count multiple} [list $pcascode_fingers 4 $load_fingers 2 $cascode_fingers 2 \
+    $reference_fingers 2 $replica_tail_fingers 2 [expr {$tail_fingers + $cmfb_tail_fingers}] 4] {
+  if {$count % $multiple} { error "$count fingers do not split into groups of $multiple" }
+}
+
 set ports {inp inn outp outn amplify reset ibias vcm vdd vss}
 # inner nets that the benches probe
 set probes {cmfb c1t c1b c2t c2b gna gnb xsa xsb}
