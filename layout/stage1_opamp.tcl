@@ -11,7 +11,7 @@ set tail_fingers 51;   set cmfb_tail_fingers 21
 set reference_fingers 4;       set replica_tail_fingers 6
 set pair_w 4.0;        set pair_l 0.2;            set pair_fingers 8
 set replica_w 4.0;     set replica_l 0.2
-set cascode_w 4.0;     set cascode_l 0.4;         set cascode_fingers 12
+set cascode_w 4.0;     set cascode_l 0.3;         set cascode_fingers 12
 set replica_cascode_fingers 2
 set pcascode_w 10.0;   set pcascode_l 0.5;        set pcascode_fingers 24
 set load_w 10.0;       set load_l 1.0;            set load_fingers 24

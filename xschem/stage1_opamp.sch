@@ -10,7 +10,7 @@ T {fixed tail 51 fingers, 145 uA at tt; L 0.13 for the highest gate voltage at f
 T {CMFB tail 21 fingers, 58 uA at tt at its nominal gate (the ibias level)} 90 580 0 0 0.15 0.15 {}
 T {input 101 uA, gm 1.80 mS at tt and 1.47 mS at ss_cold for a 36 MHz loop crossover; L 0.2 for its higher threshold, so Vgs stays 0.38 V at ff_hot and the cascode keeps room at the lowest output; 8 fingers of 4 um} 90 780 0 0 0.15 0.15 {}
 T {matched to M1, own instance for the common centroid} 90 980 0 0 0.15 0.15 {}
-T {boosted cascode 12 fingers of 4 um, vds 0.27 V at tt; W/L 120 for a low vdsat at the lowest output, L 0.4 for 62 dB at ff, 85 C, 1.08 V} 790 -20 0 0 0.15 0.15 {}
+T {boosted cascode 12 fingers of 4 um, vds 0.27 V at tt; W/L 160 for a low vdsat at the lowest output, 14 um2 of gate for a fast booster} 790 -20 0 0 0.15 0.15 {}
 T {boosted cascode 12 fingers of 4 um, as MC1} 790 180 0 0 0.15 0.15 {}
 T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 380 0 0 0.15 0.15 {}
 T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 580 0 0 0.15 0.15 {}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l22 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MC1 l=0.4u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MC1 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l25 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l26 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l27 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MC2 l=0.4u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MC2 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l29 sig_type=std_logic lab=gnb}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l31 sig_type=std_logic lab=xb}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l53 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l54 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l55 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MCR l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MCR l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l57 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l58 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l59 sig_type=std_logic lab=xr}
