@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim symbols test ramp opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings
+.PHONY: all setup netlist cosim layout symbols test ramp opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings
 
 all: netlist cosim
 
@@ -27,7 +27,7 @@ ramp: setup netlist cosim
 	@echo "plots: build/ramp_tt_10msps.png build/ramp_tt_2p5msps.png"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: setup netlist cosim
+test: setup netlist cosim layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
 	for config in $(CONFIGURATIONS); do signoff run $$config || exit 1; done
@@ -63,5 +63,22 @@ clean:
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do xschem -q -x --no_x --rcfile xschem/xschemrc --command 'xschem make_symbol; xschem exit closewindow force' xschem/$$cell.sch; done
+
+# drawn cells: Magic places and wires them, KLayout adds the layers that Magic leaves out and
+# draws the pictures in doc/
+DRAWN := bias stage1_opamp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(DRAWN:%=build/layout/%.done)
+
+# A stamp marks a GDS that went through the KLayout step too, so a GDS left by a bare Magic
+# run is remade. CI's main job reads the GDS while the tests run, so it is not remade there.
+build/layout/%.done: layout/%.tcl layout/extblock.py layout/png.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 || (tail -20 build/layout/$*.magic.log; exit 1)
+	@grep -q "No errors found" build/layout/$*.magic.log || (grep -A2 "DRC errors" build/layout/$*.magic.log; exit 1)
+	klayout -b -r layout/extblock.py -rd gds=build/layout/$*.gds
+	klayout -b -r layout/png.py -rd gds=build/layout/$*.gds -rd png=doc/layout_$*.png
+	@touch $@
 
 -include rtl/rtl.mk
