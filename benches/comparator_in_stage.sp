@@ -54,7 +54,11 @@ set num_threads=1
 save v(up1[3]) v(up1[0]) v(dn1[0]) v(level)
 let stop = 31 * tick_value
 let t_read = 30.5 * tick_value
+* every vector that the loops set exists before the first tran, since a vector first made
+* after it would belong to that tran's plot and vanish with the next one
 let mismatched = 0
+let threshold_first = 0
+let threshold_fourth = 0
 let decision = 1
 repeat 2
   let center = 0

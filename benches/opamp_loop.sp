@@ -83,14 +83,10 @@ shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch
 vhold_cs2 xopamp.c2t hold_cs2 dc 0.1
 shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch
 
-* common-mode return ratio of the controlled tail
-* The bench cancels the tail's transconductance above 1 Hz and drives its current instead, so
-* gnull gets the device's gm after the operating point and stays at zero in the transient.
-ecopy cmfb_copy 0 xopamp.cmfb 0 1
-chighpass cmfb_copy cmfb_ac 1u
-rhighpass cmfb_ac 0 1meg
-gnull 0 xopamp.s cmfb_ac 0 0
-itail 0 xopamp.s dc 0 ac 0
+* common-mode loop by Blackman's formula at the CMFB node: holding the tail node at AC ground
+* opens the loop, since the controlled tail's current then no longer reaches the outputs
+icmfb 0 xopamp.cmfb dc 0 ac 0
+ccm_open xopamp.s 0 1e-15
 
 .control
 set num_threads=1
@@ -106,7 +102,7 @@ alter vhold_cs2 dc = $&refresh
 let stop = (4 + 16 + 14) * tick_value
 * ngspice caps its time step at the print step, so the step follows the tick
 let step = tick_value / 100
-save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) v(cmfb_ac) i(vbreak_n) i(vbreak_p)
+save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) i(vbreak_n) i(vbreak_p)
 save v(xopamp.gna) v(xopamp.gnb) v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
 tran $&step $&stop
 let last = length(time) - 1
@@ -134,8 +130,6 @@ set held_cs1_value = "$&held_cs1"
 set held_cs2_value = "$&held_cs2"
 op
 let cm_op = (v(outp) + v(outn)) / 2
-let tail_gm = @n.xopamp.xmtc.nsg13_lv_nmos[gm]
-set tail_gm = "$&tail_gm"
 let cm_difference = abs(cm_op - $cm_transient)
 echo "cm_transient_v = $cm_transient"
 echo "cm_op_v = $&cm_op"
@@ -198,13 +192,18 @@ print booster_phase_margin_deg booster_crossover_mhz
 alter ibooster_a ac = 0
 alter ibooster_b ac = 0
 
-* common-mode loop
+* common-mode loop: the impedance at the CMFB node with the tail node held, against the
+* impedance with the loop closed
 alter iinject_n ac = 0
 alter iinject_p ac = 0
-alter @gnull[gain] = $tail_gm
-alter itail ac = 1
+alter icmfb ac = 1
+alter ccm_open c = 1
 ac dec 20 1k 3g
-let cm_loop = $tail_gm * v(cmfb_ac)
+let cm_impedance_open = v(xopamp.cmfb)
+set cm_open_run = $curplot
+alter ccm_open c = 1e-15
+ac dec 20 1k 3g
+let cm_loop = {$cm_open_run}.cm_impedance_open / v(xopamp.cmfb) - 1
 let cm_loop_db = db(cm_loop)
 let cm_loop_phase = 180 * cph(cm_loop) / pi
 meas ac cm_crossover when cm_loop_db=0

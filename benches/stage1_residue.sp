@@ -12,19 +12,15 @@ stage-1 residue at 16 levels 30 mV from the sub-ADC thresholds
 * below the upper threshold of code k, k odd margin above the lower one. The thresholds at odd
 * multiples of 75 mV are those of the fourth decision.
 .param margin = 0.03
-.param l0 = {-0.525 - margin} l1 = {-0.525 + margin} l2 = {-0.375 - margin} l3 = {-0.375 + margin}
-.param l4 = {-0.225 - margin} l5 = {-0.225 + margin} l6 = {-0.075 - margin} l7 = {-0.075 + margin}
-.param l8 = {0.075 - margin} l9 = {0.075 + margin} l10 = {0.225 - margin} l11 = {0.225 + margin}
-.param l12 = {0.375 - margin} l13 = {0.375 + margin} l14 = {0.525 - margin} l15 = {0.525 + margin}
 vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
-+ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} {l0} {t0+42*tick} {l0} {t0+42*tick+0.2n} {l1}
-+ {t0+58*tick} {l1} {t0+58*tick+0.2n} {l2} {t0+74*tick} {l2} {t0+74*tick+0.2n} {l3}
-+ {t0+90*tick} {l3} {t0+90*tick+0.2n} {l4} {t0+106*tick} {l4} {t0+106*tick+0.2n} {l5}
-+ {t0+122*tick} {l5} {t0+122*tick+0.2n} {l6} {t0+138*tick} {l6} {t0+138*tick+0.2n} {l7}
-+ {t0+154*tick} {l7} {t0+154*tick+0.2n} {l8} {t0+170*tick} {l8} {t0+170*tick+0.2n} {l9}
-+ {t0+186*tick} {l9} {t0+186*tick+0.2n} {l10} {t0+202*tick} {l10} {t0+202*tick+0.2n} {l11}
-+ {t0+218*tick} {l11} {t0+218*tick+0.2n} {l12} {t0+234*tick} {l12} {t0+234*tick+0.2n} {l13}
-+ {t0+250*tick} {l13} {t0+250*tick+0.2n} {l14} {t0+266*tick} {l14} {t0+266*tick+0.2n} {l15})
++ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} {-0.525 - margin} {t0+42*tick} {-0.525 - margin} {t0+42*tick+0.2n} {-0.525 + margin}
++ {t0+58*tick} {-0.525 + margin} {t0+58*tick+0.2n} {-0.375 - margin} {t0+74*tick} {-0.375 - margin} {t0+74*tick+0.2n} {-0.375 + margin}
++ {t0+90*tick} {-0.375 + margin} {t0+90*tick+0.2n} {-0.225 - margin} {t0+106*tick} {-0.225 - margin} {t0+106*tick+0.2n} {-0.225 + margin}
++ {t0+122*tick} {-0.225 + margin} {t0+122*tick+0.2n} {-0.075 - margin} {t0+138*tick} {-0.075 - margin} {t0+138*tick+0.2n} {-0.075 + margin}
++ {t0+154*tick} {-0.075 + margin} {t0+154*tick+0.2n} {0.075 - margin} {t0+170*tick} {0.075 - margin} {t0+170*tick+0.2n} {0.075 + margin}
++ {t0+186*tick} {0.075 + margin} {t0+186*tick+0.2n} {0.225 - margin} {t0+202*tick} {0.225 - margin} {t0+202*tick+0.2n} {0.225 + margin}
++ {t0+218*tick} {0.225 + margin} {t0+218*tick+0.2n} {0.375 - margin} {t0+234*tick} {0.375 - margin} {t0+234*tick+0.2n} {0.375 + margin}
++ {t0+250*tick} {0.375 + margin} {t0+250*tick+0.2n} {0.525 - margin} {t0+266*tick} {0.525 - margin} {t0+266*tick+0.2n} {0.525 + margin})
 
 * The CMFB node starts at its settled value of the corner, told apart by the supply, from
 * opamp_alone at tt, ss_cold and ff_hot; two warm-up conversions remove what is left.

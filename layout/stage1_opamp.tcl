@@ -38,7 +38,7 @@ foreach {count multiple} [list $pcascode_fingers 4 $load_fingers 2 $cascode_fing
 
 set ports {inp inn outp outn amplify reset ibias vcm vdd vss}
 # inner nets that the benches probe
-set probes {cmfb c1t c1b c2t c2b gna gnb xsa xsb}
+set probes {cmfb c1t c1b c2t c2b gna gnb xsa xsb s}
 
 set device_gap 0.8
 # the pair's dummies sit at the least active spacing that leaves room for the metal1 columns
