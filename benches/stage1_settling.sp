@@ -7,18 +7,17 @@ stage-1 residue settling against its final value, from the same conversions at a
 .param t0 = {5 * tick}
 .csparam half_vdd = {vdd / 2}
 
-* 6 warm-up conversions at a code centre, then overrange inputs whose residues reach 290 mV, then
+* 2 warm-up conversions at a code centre, then overrange inputs whose residues reach 290 mV, then
 * levels 5 mV inside a threshold
 vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
-+ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} 0.0375 {t0+42*tick} 0.0375 {t0+42*tick+0.2n} 0.0375
-+ {t0+58*tick} 0.0375 {t0+58*tick+0.2n} 0.0375 {t0+74*tick} 0.0375 {t0+74*tick+0.2n} 0.0375
-+ {t0+90*tick} 0.0375 {t0+90*tick+0.2n} 0.635 {t0+106*tick} 0.635 {t0+106*tick+0.2n} -0.635
-+ {t0+122*tick} -0.635 {t0+122*tick+0.2n} 0.08 {t0+138*tick} 0.08 {t0+138*tick+0.2n} -0.08
-+ {t0+154*tick} -0.08 {t0+154*tick+0.2n} 0.295 {t0+170*tick} 0.295 {t0+170*tick+0.2n} -0.295)
++ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} 0.635 {t0+42*tick} 0.635 {t0+42*tick+0.2n} -0.635
++ {t0+58*tick} -0.635 {t0+58*tick+0.2n} 0.08 {t0+74*tick} 0.08 {t0+74*tick+0.2n} -0.08
++ {t0+90*tick} -0.08 {t0+90*tick+0.2n} 0.295 {t0+106*tick} 0.295 {t0+106*tick+0.2n} -0.295)
 
-* the CMFB node and the op-amp's inputs and outputs start near their settled values; the
-* warm-up conversions remove what is left, which differs by corner
-.ic v(xstage1.xopamp.cmfb)=0.54 v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
+* The CMFB node starts at its settled value of the corner, told apart by the supply, from
+* opamp_alone at tt, ss_cold and ff_hot; two warm-up conversions remove what is left.
+.ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
++ v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
@@ -57,7 +56,7 @@ xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn v
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
 let tick_value = 6.25n
-let stop = (5 + 12 * 16) * tick_value
+let stop = (5 + 8 * 16) * tick_value
 tran 0.5n $&stop
 
 * the residue of conversion n is read 0.5 ns before sample2 next falls after its tick 12: the
@@ -65,7 +64,7 @@ tran 0.5n $&stop
 echo "level residue" > fast.txt
 let residue = v(resp) - v(resn)
 let previous = 0
-let n = 6
+let n = 2
 repeat 6
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
@@ -88,13 +87,13 @@ end
 alterparam tick = 100n
 reset
 let tick_value = 100n
-let stop = (5 + 12 * 16) * tick_value
+let stop = (5 + 8 * 16) * tick_value
 tran 2n $&stop
 
 echo "level residue_slow residue_half" > slow.txt
 let residue = v(resp) - v(resn)
 let previous = 0
-let n = 6
+let n = 2
 repeat 6
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from
