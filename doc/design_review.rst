@@ -144,3 +144,78 @@ Second review
      - The model_agreement bench is to use levels whose residues spread from -140 to +140 mV over
        several stage-1 codes, with both signs near full scale, compared without fitting.
      - Not yet: waits for the model.
+
+Review of the first landing
+---------------------------
+
+The first landing was read against the specification at tt, ss_cold and ff_hot, from operating
+points and short transients of the cells and from its CI run. Each finding below was checked
+before it was acted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - At ss_cold the gain-boost amplifiers crossed at 35 MHz with 47 degrees of margin, near the
+       main loop, and their doublet left 5.4 mV of a 300 mV residue at the end of amplify, which
+       the main loop's phase margin could not show.
+     - serious
+     - Faster boosters (larger tail, self-cascode top of 0.3 um, shorter mirror), now crossing at
+       123 to 134 MHz with at least 63.9 degrees at speed 1.
+     - opamp_loop prints booster_phase_margin_deg, held by a goal of 60 degrees, and
+       crossover_mhz; stage1_settling at every corner.
+   * - F2
+     - At ff_hot the input pair and boosted cascode had 0.21 V below the lowest output against
+       0.36 V of Vdsat, so a 290 mV residue pushed both into triode.
+     - serious
+     - Input pair of 32/0.2 um with a higher threshold, boosted cascodes of 48/0.3 um and 1.5
+       times the tail current; no change of architecture.
+     - stage1_settling and opamp_alone at ff_hot; the crossing of ff, 85 C and 1.08 V in the
+       crossing runs.
+   * - F3
+     - The bootstrapped switch put 2.07 V across M5 at vin = 0.9 V and 1.32 V, on a 1.2 V device.
+     - serious
+     - Boosted NMOS in an isolated p-well on the capacitor's bottom plate, edges ordered by a
+       delayed copy of track; no device sees more than the supply.
+     - input_switch_stress at every corner with a goal of 1.32 V; input_switch_linearity with a
+       goal of -74 dBc.
+   * - F4
+     - The settling reference, at a clock four times slower, still moved 1.5 mV at ff_hot, so a
+       slow tail could pass.
+     - serious
+     - Reference at a clock sixteen times slower, and the measurement fails when it moves more
+       than 0.12 mV over the second half of its amplify phase.
+     - stage1_settling; tests/test_residue.py.
+   * - F5
+     - A dead, inverted or half-gain converter passed the ramp rows, since the line fit absorbs
+       gain and offset.
+     - serious
+     - The ramp measurement prints gain and offset, held by goals of 5% and 16 LSB, and refuses
+       codes that do not rise.
+     - converter_ramp and its goals; tests/test_linefit.py.
+   * - F6
+     - Measurement tests that could not fail: sign of a deviation, both orders, a non-monotonic
+       start-up, repeated reads after a failed measure, a wall time labelled as CPU time.
+     - minor
+     - Each test made to fail on the old code; the stage-1 decks stop when a sampling instant
+       does not advance, and the residue reads are checked against the programmed levels.
+     - tests/ in ``make test``.
+   * - F7
+     - The comparator offset bench holds its inputs with 50 ohm and reads one latch event, so it
+       sees neither kickback nor decision history.
+     - minor
+     - A recorded run finds the thresholds of the first and fourth decisions on the real array
+       with floating top plates, after a conversion of the opposite sign.
+     - ``make comparator-in-stage``, in the recorded runs.
+   * - F8
+     - ``make ramp`` failed on a fresh clone: ``--at speed=1`` also judged the 2.5 MS/s power row
+       on the 10 MS/s run, and the plot read a folder that does not exist.
+     - serious
+     - ``make ramp`` runs both speeds at tt and plots both; CI runs it beside the sign-off.
+     - .ci/run.
