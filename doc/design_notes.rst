@@ -27,6 +27,17 @@ Slow stage-1 benches
    Cause: a transient step of 50 ps capped the time step, 125 points a tick. Fix: a 0.5 ns step;
    the time step then follows the truncation error, 40% fewer points.
 
+Main job failed on a fresh clone
+   Cause: ``make ramp`` ran ``signoff sim --at speed=1``, which sets the parameter in place of
+   each row's own, so the 2.5 MS/s power row was judged on the 10 MS/s run (0.442 mW against
+   0.4 mW) and the command exited 1; the plot step then read a folder named ``tt_speed_1``
+   where the run wrote ``tt_speed_1.0``. Fix: ``make ramp`` runs both speeds at tt and plots
+   each, and CI runs it beside the sign-off.
+
+Layout rebuilt under a running bench
+   Cause: ``make layout`` remade the GDS on every call, and CI's main job reads it while
+   ``make test`` starts. Fix: a stamp after the KLayout step, made only when a script changes.
+
 Bias generator
 --------------
 
@@ -208,6 +219,43 @@ Measurement tests that could not fail
    deviations in both orders; settle_time([0, 1, 2, 3, 4], [0, 0.97, 0.5, 1, 1], 1, 0.05) is 3;
    read levels are checked against the programmed ones and the stage-1 decks stop when a sampling
    instant does not advance; the table says wall minutes.
+
+Layout
+------
+
+Clock coupling in the first op-amp drawing
+   Cause: long parallel tracks and spines coupled resetb 10.5 fF onto gnb, amplifyb 8.5 fF onto
+   xa and xsr 16 fF onto gna, which gave 14.6 mV of offset at zero residue and 12.9 mV of step
+   error in opamp_alone at tt, extracted. Fix: the switch rows moved to the top beside the
+   capacitors, clock spines behind the supply spines, spines only for nets that leave a row, and
+   the rows right-aligned. The offset fell to 14 uV and the step error to 0.52 mV.
+
+Generated cells with one name for two sizes
+   Cause: the kit's generator names a cell by a short hash, and an nmos of w 4 nf 2 and one of
+   w 8 nf 1 at l 0.3 got the same name, so the second size was drawn into the first cell: 809
+   Magic DRC errors and 54 against 33 nmos in LVS. Fix: one generated cell for each size, renamed
+   to a name that spells the size.
+
+Latch-up spacing
+   Cause: a 16 um booster row had N+ active more than 20 um from a substrate tap (LU.b). Fix: a
+   second tap strip above the tall n rows.
+
+MIM capacitor rules
+   Cause: via4 under the bottom plate (MIM.i), TopMetal1 narrower than 1.64 um (TM1.a) and the
+   TopVia1 enclosure. Fix: a metal5 tab outside the plate, straps and islands of 1.8 um.
+
+Resistor terminal vias
+   Cause: the rppd terminal already carries a generated via, and a second via1 over it is
+   refused; a metal3 pad under a stacked via was below the minimum area. Fix: no second via, and
+   larger pads.
+
+Common-mode loop probe on the extracted op-amp
+   Cause: opamp_loop cancelled the controlled tail's transconductance with a source set from
+   the device's gm, read as a probe of MTC, which the extracted netlist does not have, since its
+   devices are renumbered and MTC is 21 fingers. Fix: the common-mode loop gain comes from
+   Blackman's formula at the CMFB node, with the tail node held at AC ground to open the loop.
+   At tt and speed 1 on the schematic it reads 99.9 degrees at 71 MHz against 100.0 degrees at
+   75 MHz by the old method, and 100.2 degrees extracted.
 
 Comparators
 -----------
