@@ -257,6 +257,13 @@ Common-mode loop probe on the extracted op-amp
    At tt and speed 1 on the schematic it reads 99.9 degrees at 71 MHz against 100.0 degrees at
    75 MHz by the old method, and 100.2 degrees extracted.
 
+Drawn cells still simulated from their schematics
+   Cause: the configuration's library names every cell's xschem netlist, and a cell's own
+   ``netlist`` wins over its ``layout``, so the first runs with layout keys still included the
+   schematics; opamp_alone at the crossing ran in 10 s and read the same gain as the schematic.
+   Fix: the drawn cells set ``netlist = ""``; the same run then takes 33 s on the extracted
+   netlists.
+
 Comparators
 -----------
 
