@@ -22,8 +22,8 @@ setup:
 RAMP_RUNS := build/signoff/adc.sim.converter_ramp/spec/converter_ramp
 ramp: setup netlist cosim
 	signoff sim signoff/adc.toml converter_ramp --corner tt -j 2
-	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_1.0/codes.txt build/ramp_tt_10msps.png
-	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_0.0/codes.txt build/ramp_tt_2p5msps.png
+	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_1/codes.txt build/ramp_tt_10msps.png
+	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_0/codes.txt build/ramp_tt_2p5msps.png
 	@echo "plots: build/ramp_tt_10msps.png build/ramp_tt_2p5msps.png"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

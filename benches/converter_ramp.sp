@@ -20,6 +20,12 @@ whole converter converting a full-scale ramp of 16 levels
 .param l8 = {(546.5 - 512) * lsb} l9 = {(630.5 - 512) * lsb} l10 = {(650.5 - 512) * lsb} l11 = {(734.5 - 512) * lsb}
 .param l12 = {(818.5 - 512) * lsb} l13 = {(838.5 - 512) * lsb} l14 = {(922.5 - 512) * lsb} l15 = {(1006.5 - 512) * lsb}
 
+* The CMFB node, the sum nodes and the op-amp outputs start at their settled values of the corner,
+* told apart by the supply, because the operating point does not converge from the floating
+* switched-capacitor nodes of the extracted op-amp with the top-plate shorts.
+.ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
++ v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
+
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd_ip 1
