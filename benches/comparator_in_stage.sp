@@ -12,7 +12,7 @@ stage-1 comparator threshold on the real array through its four decisions, found
 * conversion 0 converts -vin, which leaves the opposite code's history, and conversion 1 converts vin
 vlevel level 0 pwl(0 {-vin} {t0+10*tick} {-vin} {t0+10*tick+0.2n} {vin})
 
-.ic v(xstage1.xopamp.cmfb)=0.54 v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
+.ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)} v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}

@@ -1,12 +1,10 @@
 Design notes
 ============
 
-Each design failure met while building the converter, with its cause and the fix taken. Every
-figure here is from the schematic netlists. Figures under the blocks and under Integration come
-from runs made while designing, with `signoff sim` on the project's benches or with scratch
-ngspice decks of the same cells, at the corner that each note names. Figures under Open items
-come from the sign-off run of `.ci/run` on a clean clone on 2026-12-20, and the loop crossovers
-there from `signoff sim opamp_loop` on the same netlists.
+Each design failure met while building the converter, with its cause and the fix taken. Figures
+come from runs made while designing, with `signoff sim` on the project's benches or with scratch
+ngspice decks of the same cells, at the corner that each note names, and are from the schematic
+netlists unless a note says extracted. A figure from a CI run names that run.
 
 Integration
 -----------
@@ -26,6 +24,13 @@ Wrong conversion read in the stage-1 benches
 Slow stage-1 benches
    Cause: a transient step of 50 ps capped the time step, 125 points a tick. Fix: a 0.5 ns step;
    the time step then follows the truncation error, 40% fewer points.
+
+Operating point of the converter with the extracted op-amp
+   Cause: converter_ramp, which started from no initial state, stopped at its operating point
+   ("timestep too small" after gmin and source stepping) once the op-amp was extracted and the
+   top-plate shorts were in; each alone converged, the extracted op-amp only after gmin stepping
+   failed. Fix: the CMFB node, the sum nodes and the op-amp outputs start at their settled values
+   of the corner, as in the stage-1 benches; the operating point then converges at every corner.
 
 Main job failed on a fresh clone
    Cause: ``make ramp`` ran ``signoff sim --at speed=1``, which sets the parameter in place of
@@ -302,16 +307,65 @@ Outputs at the operating point
 Open items
 ----------
 
-Residue settling at ss_cold and ff_hot
-   Seen: in the CI run, stage1_settling reads 9.47 mV at ss_cold and 9.42 mV at ff_hot against
-   1.2 mV, and 0.82 mV at tt. The widened amplify and top-plate switches added sum-node capacitance, and the
-   loop's crossover fell to 28 MHz at tt and 37 MHz at ss_cold. At ff_hot the 290 mV residues of the
-   +-635 mV inputs push the NMOS cascode towards triode. Not fixed yet; the row is pending.
+Residue settling at ss_cold
+   Seen: stage1_settling read 9.47 mV at ss_cold in the first landing's CI run, 4.27 mV after the
+   op-amp redesign, and 4.51 mV with the repaired input switch. Three parts were found at ss_cold
+   by splitting the error into a part that grows with the residue and a part that grows with the
+   input step between conversions (mV at the residue for each volt):
 
-Converter ramp at ss_cold
-   Seen: in the CI run, converter_ramp at ss_cold reads 2.18 LSB against 1.5. Codes with large residues land up
-   to 2 LSB short, about 6% of the residue, which is the op-amp's unfinished settling above. Not
-   fixed yet; the row is pending with this figure.
+   - The stage-2 array's 4 um top-plate resets to vcm, about 13 kohm at ss_cold, put a branch of
+     about 4 ns in series with the 320 fF array on the op-amp's output. Fix: 16 um resets and a
+     16 um transmission gate between the two top plates, driven by sample, with its inverter
+     widened. The residue part fell from -7.95 to -5.3 mV/V.
+   - At the start of tick 3 the preamp's turn-on kicked the stage-1 top plates apart by 0.3 to
+     0.4 mV with the sign of the input step, and the 16 um resets took 2.3 ns to remove it, so
+     about 0.4 mV was left at the sampling instant. The bottom plates followed the input within
+     0.03 mV, so input tracking was not the cause. Fix: a 16 um transmission gate between the
+     stage-1 top plates, driven by sample, and resets of 8 um, which cut the time constant to
+     0.9 ns. The step part fell from -2.14 to -0.11 mV/V. A 24 um short with 16 um resets cut it
+     to -0.13 mV/V but added junction load to the top plates and slowed amplify.
+   - Doubling every main op-amp device brought the schematic's error to 2.62 mV for 0.24 mW more
+     and a slower booster, so it was not taken. 32 um amplify switches stopped at the operating
+     point.
+
+   With both shorts, stage1_settling reads 1.58 mV at ss_cold on the schematic while designing
+   (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
+   with the extracted op-amp in the CI run of 2026-12-21. What is left, -5.25 mV/V of residue at
+   ss_cold, is the op-amp's own settling into its real load. The row stays pending.
+
+Residue error at ff_hot after the repairs
+   Seen: stage1_settling at ff_hot read 0.17 mV with the redesigned op-amp and the old input switch
+   and reference, and about 0.7 mV after the new input switch and the sixteen-times-slower
+   reference were merged, before the shorts. The fast residue is larger than the reference by
+   1.79 mV for each volt of residue. Overshoot and leakage over the long reference were not told
+   apart yet.
+
+Gain at the crossing of ff, 85 C and 1.08 V
+   Seen: opamp_alone reads 61.5 dB at speed 1 against 62 dB, extracted, and opamp_loop 61.3 dB on
+   the schematic. The operating point splits the output resistance into 0.93 Mohm on the NMOS side
+   and 1.66 Mohm on the PMOS side, against 1.17 and 3.73 Mohm at ff_hot: the low supply leaves the
+   unboosted PMOS cascode 0.27 V (gm/gds falls from 105 to 57), the load 0.22 V, and the booster's
+   output PMOS 0.37 V (booster gain 21.5 in place of 28). Three attempts, on the schematic:
+
+   1. Boosted cascodes of L = 0.4 um: 62.2 dB, but stage1_settling at ff_hot went from 0.17 to
+      0.73 mV and opamp_loop's step error there from 0.86 to 2.0 mV. Reverted.
+   2. A PMOS cascode of L = 0.75 or 1 um alone: 61.3 and 60.9 dB, because its larger Vsg takes
+      room from the load. Reverted.
+   3. PMOS loads of 60 fingers of 10 um in place of 24, PMOS cascodes of 30 fingers, booster
+      self-cascode tops of L = 0.4 um and booster loads of two fingers: 63.6 dB in opamp_loop and
+      63.8 dB in opamp_alone, with every op-amp row met at the three corners, but
+      stage1_settling at ff_hot rose from 0.17 to 0.49 mV and each load grows from 240 to
+      600 um2. Not taken in this round, since the op-amp would have to be redrawn and its
+      extracted settling at ff_hot checked again.
+
+   The case is the row of ``signoff/crossing.toml`` and stands in the pending list.
+
+Step error of the loop bench
+   Seen: opamp_loop prints step_error_mv against the same residue at a clock four times slower,
+   the reference that stage1_settling gave up (see Settling reference not final). At ff_hot it
+   reads about 1 mV on the schematic and 2.0 mV extracted, where stage1_settling, with its final
+   reference, reads 0.78 mV extracted in the CI run of 2026-12-21. The figure is printed for the
+   crossover's context, and no row or goal holds it.
 
 Converter bench at reltol 1e-3
    Cause: to cut the bench's time by 40%, it once ran at reltol 1e-3; ngspice then stopped with

@@ -1,0 +1,189 @@
+Recorded runs
+=============
+
+These runs are too long or too broad for CI. Each is a make target that runs ``signoff sim`` on a
+configuration in ``records/``, which holds the same corners as the sign-off and the crossings of
+the specification's ranges. A run is recorded here with the design state that it simulated and
+whether the op-amp and bias were schematic or extracted. A run that was not made, or was stopped,
+says so.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at four crossings that the sign-off
+corners do not reach: ss at -20 C and 1.32 V with wcs passives (ss_cold_high), ff at 85 C and
+1.08 V with bcs passives (ff_hot_low), and at 27 C and 1.2 V ff devices with wcs passives (ff_wcs)
+and ss devices with bcs passives (ss_bcs). The comparator, StrongARM and bias figures come from
+the schematic netlists after the op-amp redesign and the input-switch repair. The op-amp figures
+come from the extracted op-amp and bias of the final design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stage-1 comparator offset sigma, 30 samples
+     - StrongARM offset sigma, 30 samples
+     - Bias start-up, worse speed
+     - Bias current after start, speed 0
+     - Op-amp DC gain, speed 1 / 0
+     - Op-amp phase margin, worse speed
+     - Op-amp step error, speed 1
+   * - ss_cold_high
+     - 2.81 mV
+     - 4.49 mV
+     - 0.20 us
+     - 2.23 uA
+     - OPAMP_SS_COLD_HIGH_GAIN
+     - OPAMP_SS_COLD_HIGH_PM
+     - OPAMP_SS_COLD_HIGH_STEP
+   * - ff_hot_low
+     - 3.21 mV
+     - 6.74 mV
+     - 0.12 us
+     - 4.04 uA
+     - OPAMP_FF_HOT_LOW_GAIN
+     - OPAMP_FF_HOT_LOW_PM
+     - OPAMP_FF_HOT_LOW_STEP
+   * - ff_wcs
+     - 3.12 mV
+     - 5.54 mV
+     - 0.04 us
+     - 2.74 uA
+     - OPAMP_FF_WCS_GAIN
+     - OPAMP_FF_WCS_PM
+     - OPAMP_FF_WCS_STEP
+   * - ss_bcs
+     - 2.79 mV
+     - 5.00 mV
+     - 0.24 us
+     - 3.23 uA
+     - OPAMP_SS_BCS_GAIN
+     - OPAMP_SS_BCS_PM
+     - OPAMP_SS_BCS_STEP
+
+Every block works at every crossing, and every figure holds its row (offset sigma at most 10 mV,
+the plan's 8 mV for the StrongARM, start-up within 5 us, at least 1 uA) except the op-amp's DC
+gain at ff_hot_low and speed 1, 61.5 dB against 62 dB. There the low supply leaves the unboosted
+PMOS cascode and load and the boosters' output device with little drain voltage. That case is
+kept as the one row of ``signoff/crossing.toml`` on opamp_alone, extracted, and stands in the
+pending list with its figure. The design notes record the three attempts at it.
+
+Speed toggle
+------------
+
+``make speed-toggle`` converts a DC input in the middle of code 617 with the whole converter at
+ss_cold while speed falls from 10 to 2.5 MS/s and rises again. The clock slows before speed falls
+and speeds up after speed rises, as the ports require. ``measure.speed_toggle`` reads speed, valid
+and the code just before each sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design state
+     - Speed phases
+     - Blanked conversions, fewest in a phase
+     - Conversions from a speed change until valid returns, longest
+     - Valid conversions at the end of a phase, fewest
+     - Valid codes other than 617
+   * - first landing, schematic
+     - 3
+     - 16
+     - 18
+     - 6
+     - none
+   * - redesigned op-amp and input switch, schematic op-amp, before the top-plate shorts
+     - 3
+     - 16
+     - 18
+     - 6
+     - none
+
+valid falls within two conversions of each change of the speed pin, which the logic synchronises
+and applies at the next conversion boundary, stays low for 16 conversions and then stays high.
+Every valid code is 617 in both runs.
+
+Inputs 3 mV from the fourth-decision thresholds
+-----------------------------------------------
+
+``make fourth-decision`` runs stage1_residue with its 16 levels 3 mV from the thresholds of the
+fourth stage-1 decision (odd multiples of 75 mV) in place of 30 mV. A right decision leaves a
+residue of 4 (37.5 - 3) = 138 mV and a wrong one 162 mV. The run used the redesigned op-amp and
+input switch, with the op-amp's schematic, before the top-plate shorts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest residue
+     - Smallest residue magnitude
+     - Wrong decisions
+   * - tt
+     - 138.2 mV
+     - 138.0 mV
+     - 0 of 16
+   * - ss_cold
+     - 136.9 mV
+     - 134.7 mV
+     - 0 of 16
+   * - ff_hot
+     - 137.9 mV
+     - 137.5 mV
+     - 0 of 16
+
+The fourth latch decides right with 3 mV of input at every corner, so the preamp, on until the
+end of tick 15, leaves the fourth decision clear of the edge that joins the top plates to the
+op-amp.
+
+Comparator threshold in the stage
+---------------------------------
+
+``make comparator-in-stage`` finds, by binary searches of eight steps over 40 mV, the input at
+which the first stage-1 decision flips (near 0 mV) and the input at which the fourth flips (near
+75 mV, after up, down and down), on the real array with floating top plates and the logic, after a
+conversion of the opposite sign. The thresholds are referred to the converter's input, so the
+comparator's own offset appears divided by the array's attenuation of about 0.92. The run used the
+design before the top-plate shorts, with the op-amp's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First decision, against 0 mV
+     - Fourth decision, against 75 mV
+   * - nominal, tt
+     - +0.08 mV
+     - -0.08 mV
+   * - nominal, ss_cold
+     - -0.08 mV
+     - +0.08 mV
+   * - nominal, ff_hot
+     - -0.08 mV
+     - -0.08 mV
+   * - ss_cold, sample 1
+     - 4.45 mV
+     - 4.45 mV
+   * - ss_cold, sample 2
+     - 1.17 mV
+     - 1.17 mV
+   * - ss_cold, sample 3
+     - 3.67 mV
+     - 3.67 mV
+   * - ss_cold, sample 4
+     - 3.05 mV
+     - 3.98 mV
+
+Without mismatch both thresholds sit within the search's resolution of 0.08 mV, so kickback and
+the history of the previous conversion shift no threshold by more than that. With mismatch the
+fourth decision's threshold stays within 0.94 mV of the first's in each sample, against the
+comparator_offset bench's sigma of 2.67 mV at ss_cold in the last sign-off run, so the bench,
+which holds its inputs with 50 ohm and reads one latch event, leaves out less than 1 mV. The run
+was stopped after four of its ten samples to free the machine for CI, so it gives no sigma of its
+own; the same draw cannot be compared sample by sample with the bench's, since the two decks hold
+different devices.
+
+Offsets over 200 samples
+------------------------
+
+``make offsets`` runs comparator_offset, stage2_offset and opamp_alone over 200 fixed-seed samples
+at ss_cold and prints the sigma of the stage-1 comparator offset, of the StrongARM offset and of
+the op-amp's input offset, which the error model will use. OFFSETS_RESULT
