@@ -30,7 +30,8 @@ sclamp2 zero_vdd xbias2.pbias hold 0 clamp
 
 .control
 set num_threads=1
-tran 5n 20u 0 20n
+* a 5 ns step limit keeps a generator that starts late from leakage from stopping the run
+tran 5n 20u 0 5n
 let ramp_supply = v(ramp_vdd)
 let ramp_ibias = i(vmeter1)
 let zero_ibias = i(vmeter2)

@@ -32,6 +32,19 @@ Operating point of the converter with the extracted op-amp
    failed. Fix: the CMFB node, the sum nodes and the op-amp outputs start at their settled values
    of the corner, as in the stage-1 benches; the operating point then converges at every corner.
 
+Start-up fault stopped the bench instead of failing it
+   Cause: with the start-up device removed from both the schematic and the drawn bias generator,
+   bias_startup at tt and speed 0 stopped at 7.06 us with "timestep too small" on the supply node
+   while leakage started the core, so the sign-off counted an error and not the fault's failure.
+   Fix: the bench's step limit is 5 ns in place of 20 ns. The faulted copy then runs at every
+   corner and stays at zero current at ss_cold (bias_started fails), and the design itself still
+   starts within 0.295 us at every corner.
+
+Goal on a bench figure
+   Cause: the goal on the boosters' phase margin named ``opamp_loop.booster_phase_margin_deg``,
+   which a sign-off run does not keep, so the goal could not be judged in the CI run of 2026-12-21.
+   Fix: a stretch row prints the figure at every corner and speed, and the goal bounds that row.
+
 Main job failed on a fresh clone
    Cause: ``make ramp`` ran ``signoff sim --at speed=1``, which sets the parameter in place of
    each row's own, so the 2.5 MS/s power row was judged on the 10 MS/s run (0.442 mW against

@@ -15,7 +15,8 @@ corners do not reach: ss at -20 C and 1.32 V with wcs passives (ss_cold_high), f
 1.08 V with bcs passives (ff_hot_low), and at 27 C and 1.2 V ff devices with wcs passives (ff_wcs)
 and ss devices with bcs passives (ss_bcs). The comparator, StrongARM and bias figures come from
 the schematic netlists after the op-amp redesign and the input-switch repair. The op-amp figures
-come from the extracted op-amp and bias of the final design.
+come from opamp_alone at speed 1 on the extracted op-amp and bias of the final design: its DC
+gain, its phase margin in the feedback network and its error 7 ticks after a 300 mV residue step.
 
 .. list-table::
    :header-rows: 1
@@ -25,45 +26,45 @@ come from the extracted op-amp and bias of the final design.
      - StrongARM offset sigma, 30 samples
      - Bias start-up, worse speed
      - Bias current after start, speed 0
-     - Op-amp DC gain, speed 1 / 0
-     - Op-amp phase margin, worse speed
-     - Op-amp step error, speed 1
+     - Op-amp DC gain
+     - Op-amp phase margin
+     - Op-amp step error
    * - ss_cold_high
      - 2.81 mV
      - 4.49 mV
      - 0.20 us
      - 2.23 uA
-     - OPAMP_SS_COLD_HIGH_GAIN
-     - OPAMP_SS_COLD_HIGH_PM
-     - OPAMP_SS_COLD_HIGH_STEP
+     - 73.1 dB
+     - 91.5 deg
+     - 0.025 mV
    * - ff_hot_low
      - 3.21 mV
      - 6.74 mV
      - 0.12 us
      - 4.04 uA
-     - OPAMP_FF_HOT_LOW_GAIN
-     - OPAMP_FF_HOT_LOW_PM
-     - OPAMP_FF_HOT_LOW_STEP
+     - 61.5 dB
+     - 91.8 deg
+     - 0.009 mV
    * - ff_wcs
      - 3.12 mV
      - 5.54 mV
      - 0.04 us
      - 2.74 uA
-     - OPAMP_FF_WCS_GAIN
-     - OPAMP_FF_WCS_PM
-     - OPAMP_FF_WCS_STEP
+     - 68.1 dB
+     - 90.8 deg
+     - 0.021 mV
    * - ss_bcs
      - 2.79 mV
      - 5.00 mV
      - 0.24 us
      - 3.23 uA
-     - OPAMP_SS_BCS_GAIN
-     - OPAMP_SS_BCS_PM
-     - OPAMP_SS_BCS_STEP
+     - 69.2 dB
+     - 91.9 deg
+     - 0.006 mV
 
 Every block works at every crossing, and every figure holds its row (offset sigma at most 10 mV,
 the plan's 8 mV for the StrongARM, start-up within 5 us, at least 1 uA) except the op-amp's DC
-gain at ff_hot_low and speed 1, 61.5 dB against 62 dB. There the low supply leaves the unboosted
+gain at ff_hot_low and speed 1, 61.5 dB against 62 dB (64.0 dB at speed 0). There the low supply leaves the unboosted
 PMOS cascode and load and the boosters' output device with little drain voltage. That case is
 kept as the one row of ``signoff/crossing.toml`` on opamp_alone, extracted, and stands in the
 pending list with its figure. The design notes record the three attempts at it.
@@ -186,4 +187,9 @@ Offsets over 200 samples
 
 ``make offsets`` runs comparator_offset, stage2_offset and opamp_alone over 200 fixed-seed samples
 at ss_cold and prints the sigma of the stage-1 comparator offset, of the StrongARM offset and of
-the op-amp's input offset, which the error model will use. OFFSETS_RESULT
+the op-amp's input offset, which the error model will use. Only its StrongARM part has been run,
+at tt rather than ss_cold, while the bench was written: a sigma of 4.62 mV over 200 samples, from
+-15.1 to +14.3 mV (schematic). The stage-1 comparator and op-amp parts over 200 samples were not
+run, because the machine was taken by the CI run; until they are, the 30-sample sigmas of the
+crossings above and of the sign-off stand for the comparators, and no mismatch figure exists for
+the op-amp's input offset.

@@ -27,55 +27,90 @@ transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_c
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in the
-`signoff run` of `.ci/run` on a clean clone of this repository on 2026-12-20, which ended in
-SIGNOFF OPEN with every failure on the pending list. The model rows have no figure yet.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this repository
+on 2026-12-21. That run of `signoff/adc.toml` ended in SIGNOFF FAIL on three items that were not
+on the pending list: the input-switch stress goal, now listed; the booster-margin goal, which named
+a bench figure that the run does not keep and now bounds a stretch row on it; and the start-up
+fault, whose faulted bench stopped with "timestep too small" at tt and now runs with a 5 ns step
+limit, under which the faulted generator stays at zero current at ss_cold. CI stopped there, so
+`signoff/opamp.toml` (SIGNOFF PASS), `signoff/crossing.toml` (SIGNOFF OPEN) and the op-amp rows on
+the schematic were run right after it on the same commit. The op-amp and
+the bias generator are drawn, and every bench that holds them simulates their extracted netlists
+(C only); the other cells are schematics with estimated wire loads. The model rows have no figure
+yet.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| opamp_dc_gain | at least 62 dB | 71.5 dB | ff_hot, speed 1 | met |
-| opamp_phase_margin | at least 60 deg | 90.4 deg | ff_hot, speed 0 | met |
-| cmfb_phase_margin | at least 45 deg | 96.2 deg | ff_hot, speed 0 | met |
-| residue_settling | at most 1.2 mV | 9.47 mV (tt 0.82 mV, ff_hot 9.42 mV) | ss_cold | missed at ss_cold and ff_hot |
-| comparator_offset | sigma at most 10 mV | 2.67 mV over 30 samples | ss_cold | met |
-| residue_range | at most 300 mV | 57.1 mV over 16 samples, no decision error | ss_cold | met |
-| ramp_linearity_10msps | at most 1.5 LSB | 2.18 LSB (tt and ff_hot 0.0003 LSB, every code exact) | ss_cold | missed at ss_cold |
-| ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | met |
-| power_10msps | at most 1.1 mW | 0.442 mW | tt | met |
-| power_2p5msps | at most 0.4 mW | 0.125 mW | tt | met |
-| bias_startup_time | at most 5 us | 0.30 us | ss_cold | met |
-| bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | met |
-| logic_reset_unknowns | 0 bits | 0 bits | Icarus, RTL | met |
-| logic_reset_cycles | at least 32 cycles | 112 cycles | Icarus, RTL | met |
-| goal on residue_range, every sample | below 150 mV | 57.1 mV | ss_cold | met |
-| sndr_10msps, model_agreement, dnl, sndr_2p5msps | | not built | model | pending |
-| logic_bench_*, logic_flow rows | | not built | | pending |
+| Row | Limit | Worst figure | Where | Typical (tt) | Status |
+|---|---|---|---|---|---|
+| opamp_dc_gain | at least 62 dB | 64.0 dB | ff_hot, speed 1 | 68.4 dB | met |
+| opamp_phase_margin | at least 60 deg | 91.6 deg | ff_hot, speed 0 | 92.3 deg | met |
+| cmfb_phase_margin | at least 45 deg | 99.7 deg | tt, speed 1 | 99.7 deg | met |
+| residue_settling | at most 1.2 mV | 2.03 mV (ff_hot 0.78 mV) | ss_cold | 0.13 mV | missed at ss_cold |
+| comparator_offset | sigma at most 10 mV | 2.83 mV over 30 samples | ss_cold | | met |
+| residue_range | at most 300 mV | 72.6 mV over 16 samples, no decision error | ss_cold | | met |
+| ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB, every code exact | every corner | 0.0003 LSB | met |
+| ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | | met |
+| power_10msps | at most 1.1 mW | 0.560 mW | tt | | met |
+| power_2p5msps | at most 0.4 mW | 0.156 mW | tt | | met |
+| bias_startup_time | at most 5 us | 0.30 us | ss_cold, speed 1 | 0.14 us | met |
+| bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | 2.95 uA | met |
+| logic_reset_unknowns | 0 bits | 0 bits | Icarus, RTL | | met |
+| logic_reset_cycles | at least 32 cycles | 112 cycles | Icarus, RTL | | met |
+| goal on residue_range, every sample | below 150 mV | 72.6 mV | ss_cold | | met |
+| goals on ramp gain and offset | 0.95 to 1.05, 16 LSB | gain 1.000, offset 0.0000 LSB | every corner | | met |
+| goal on input-switch stress | at most 1.32 V | 1.3201 V (unfiltered peak 1.355 V) | ff_hot | 1.200 V | missed by the supply node, pending |
+| goal on input-switch third harmonic | below -74 dBc | -106.3 dBc | ss_cold | -119.0 dBc | met |
+| booster loops' phase margin | at least 60 deg | 70.2 deg | ss_cold, speed 1 | 73.0 deg | met (opamp_loop in that run) |
+| op-amp alone, phase margin and step error (`signoff/opamp.toml`) | 60 deg, 1.2 mV | 90.7 deg, 0.50 mV | tt, ss_cold | 0.009 mV | met |
+| op-amp gain at ff, 85 C, 1.08 V (`signoff/crossing.toml`) | at least 62 dB | 61.5 dB (64.0 dB at speed 0) | speed 1 | | missed, pending |
+| sndr_10msps, model_agreement, dnl, sndr_2p5msps | | not built | model | | pending |
+| logic_bench_*, logic_flow rows | | not built | | | pending |
 
-Both planted faults were caught in that run. In runs of the patched copies made while designing,
-the bias generator without its start-up device stayed near zero current at ss_cold (bias_ua of
-8.5e-7 uA) and took 6.4 us to start at tt, and the swapped op-amp reset and amplify edges failed
-the RTL phase check 37 times.
+The planted faults are the bias generator without its start-up device (schematic and layout,
+caught by bias_started at ss_cold, 0.000 uA, in a run of the faulted copy with the 5 ns step), the
+op-amp layout without the TopVia1 of its CMFB capacitors' top plates (caught by LVS in
+`signoff/opamp.toml`), and the reset and amplify edges swapped in the RTL (caught in that CI run).
 
 ![codes against input at tt, 10 MS/s](doc/ramp_tt.png)
 
-The plot shows the 16 codes of the converter_ramp run at tt and 10 MS/s listed above, against the
-ideal code of each level. `measure/ramp_plot.py` made it from that run's codes, and `make ramp`
-makes it anew in `build/`.
+The plot shows the 16 codes of the converter_ramp run at tt and 10 MS/s that `make ramp` made in
+the same CI run, against the ideal code of each level; every code is exact at both speeds.
+`measure/ramp_plot.py` made it, and `make ramp` makes it anew in `build/` at both speeds.
 
 Wall time of each single-threaded ngspice run in that CI run, which is the CPU time of one core:
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
+| Bench | Runs | Wall minutes, summed | Longest run, minutes |
 |---|---|---|---|
-| stage1_residue | 16 | 131.3 | 8.7 |
-| converter_ramp | 4 | 59.4 | 17.4 |
-| stage1_settling | 3 | 32.7 | 11.0 |
-| opamp_loop | 6 | 5.5 | 1.0 |
-| comparator_offset | 30 | 4.1 | 0.2 |
-| bias_startup | 6 | 0.8 | 0.2 |
-| all | 65 | 233.9 | |
+| bias_startup | 6 | 2.0 | 0.4 |
+| comparator_offset | 30 | 4.7 | 0.2 |
+| converter_ramp | 4 | 101.4 | 29.1 |
+| input_switch_linearity | 3 | 7.0 | 2.6 |
+| input_switch_stress | 3 | 6.8 | 2.4 |
+| opamp_loop | 6 | 16.2 | 2.9 |
+| stage1_residue | 16 | 118.7 | 8.6 |
+| stage1_settling | 3 | 48.8 | 18.3 |
+| all | 71 | 305.6 | |
 
-The whole CI run took 37 minutes of wall time on 8 cores, against the plan's aim of 30 minutes;
-the planted faults added 12 s. CI prints this table and its wall time at every run.
+The sign-off of `signoff/adc.toml` took 54 minutes of wall time on 8 cores, against the plan's aim of
+30 minutes for the whole CI run, with `make ramp` running beside it on two cores. The extracted
+op-amp slows every run that holds it: a stage1_residue sample took 8.6 minutes against 4.9 with the
+schematic, and the 2.5 MS/s ramp 29 minutes. CI prints this table and its wall time at every run.
+
+## Layout
+
+The op-amp with its CMFB capacitors and switches, and the bias generator, are drawn by the Magic
+Tcl scripts in `layout/`, which place the kit's devices through its generators and wire them by
+hand. The input pair is one common-centroid device of 16 fingers with a dummy at each end, the
+PMOS loads are common-centroid over two rows, the cascodes are interdigitated in pairs, and the
+four CMFB capacitors form a 2 by 2 common-centroid block. `signoff/opamp.toml` holds both cells to
+zero DRC errors in the kit's KLayout deck, an LVS match and the op-amp's rows on the extracted
+netlists.
+
+| Cell | Size | Area |
+|---|---|---|
+| stage1_opamp | 42.0 x 176.3 um | 7404 um2 |
+| bias | 45.8 x 29.9 um | 1366 um2 |
+
+![stage-1 op-amp layout](doc/layout_stage1_opamp.png) ![bias generator layout](doc/layout_bias.png)
 
 ## Sign-off
 
@@ -85,18 +120,27 @@ limits in `signoff/adc.limits.toml`. Only a run that ends in SIGNOFF PASS is sig
 ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`, each with its figure and its
 reason, and CI prints that list.
 
+| Configuration | Kind | What it holds |
+|---|---|---|
+| `signoff/adc.toml` | models | every row of the specification on the transistor benches, with the drawn cells extracted |
+| `signoff/opamp.toml` | analog | DRC and LVS of the drawn cells, and the op-amp alone in its feedback network |
+| `signoff/crossing.toml` | models | the op-amp's DC gain at ff, 85 C and 1.08 V with bcs passives |
+
 ## Use
 
-Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, xschem,
-Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_ROOT`).
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, xschem, Magic,
+KLayout, Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt, 10 MS/s, prints the codes and writes `build/ramp_tt.png` (about 22 minutes on one core) |
+| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt at both speeds, prints the codes and writes `build/ramp_tt_10msps.png` and `build/ramp_tt_2p5msps.png` (about 35 minutes on two cores) |
 | `make test` | pytest on the measurement code, the RTL tests, then `signoff run` on every configuration in `signoff/` |
 
-`make netlist` writes the cells' netlists to `build/xschem/`, `make cosim` builds the logic for
-d_cosim, and `make symbols` remakes the xschem symbols from the schematics.
+`make netlist` writes the cells' netlists to `build/xschem/`, `make layout` draws the two cells into
+`build/layout/` and their pictures into `doc/`, `make cosim` builds the logic for d_cosim,
+`make opamp-schematic` runs the op-amp's rows on its schematic, and `make symbols` remakes the
+xschem symbols from the schematics. The recorded runs of `doc/recorded_runs.rst` are the targets
+`crossings`, `speed-toggle`, `fourth-decision`, `comparator-in-stage` and `offsets`.
 
 ## Ports
 
@@ -127,15 +171,24 @@ tick 3 (the sampling instant), and decides at the ends of ticks 4 to 7. The op-a
 the end of tick 7 and amplifies from the middle of tick 8 to the end of tick 15, and stage 2 samples
 the residue in the middle of tick 15 and decides it during ticks 0 to 6 of the next conversion.
 
+## Timing
+
+A conversion takes 16 ticks. Stage 1 tracks in ticks 0 to 3, opens its top plates in the middle of
+tick 3 (the sampling instant), and decides at the ends of ticks 4 to 7. The op-amp is reset until
+the end of tick 7 and amplifies from the middle of tick 8 to the end of tick 15, and stage 2 samples
+the residue in the middle of tick 15 and decides it during ticks 0 to 6 of the next conversion.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | the seven leaf cells and their symbols |
+| `layout/` | the Magic scripts of the drawn cells, and the KLayout steps that finish their GDS and draw their pictures |
 | `spice/` | stage 1, the converter and the logic's co-simulation subcircuit |
 | `rtl/` | adc_control, its d_cosim wrapper and the make fragment that builds it |
 | `benches/` | one ngspice deck a bench |
 | `measure/` | measurement code that the benches run after ngspice |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |
-| `doc/` | design notes and the design-review table |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `records/` | configurations of the recorded runs and the crossings, kept out of sign-off |
+| `tests/` | pytest tests, RTL tests in `tests/rtl/`, planted faults in `tests/faults/`, test inputs in `tests/cases/` |
+| `doc/` | design notes, the design-review table, the recorded runs and the pictures |
