@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim layout symbols test ramp opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings
+.PHONY: all setup netlist cosim layout merged symbols test ramp opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings
 
 all: netlist cosim
 
@@ -20,31 +20,36 @@ setup:
 # the main job: the whole converter on a ramp at typical, both speeds
 # Both speeds run, because `--at speed=1` would also judge the 2.5 MS/s rows on the 10 MS/s run.
 RAMP_RUNS := build/signoff/adc.sim.converter_ramp/spec/converter_ramp
-ramp: setup netlist cosim
+ramp: setup netlist cosim merged
 	signoff sim signoff/adc.toml converter_ramp --corner tt -j 2
 	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_1/codes.txt build/ramp_tt_10msps.png
 	python3 -m measure.ramp_plot $(RAMP_RUNS)/tt_speed_0/codes.txt build/ramp_tt_2p5msps.png
 	@echo "plots: build/ramp_tt_10msps.png build/ramp_tt_2p5msps.png"
 
+# The sign-offs run side by side, the converter's on seven cores and each other on one, and each
+# prints its report when it ends.
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: setup netlist cosim layout
+test: setup netlist cosim layout merged
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
-	for config in $(CONFIGURATIONS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j 3 --output-sync=target $(CONFIGURATIONS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml -j $(if $(filter adc,$*),7,1)
 
 # recorded runs outside sign-off, results in doc/recorded_runs.rst
 RECORD_CORES ?= 4
-offsets: setup netlist
+offsets: setup netlist merged
 	signoff sim records/records.toml comparator_offset stage2_offset opamp_alone --corner ss_cold -j $(RECORD_CORES)
 
-speed-toggle: setup netlist cosim
+speed-toggle: setup netlist cosim merged
 	signoff sim records/records.toml speed_toggle --corner ss_cold
 
-fourth-decision: setup netlist cosim
+fourth-decision: setup netlist cosim merged
 	signoff sim records/records.toml fourth_decision --corner tt,ss_cold,ff_hot -j $(RECORD_CORES)
 
 # nominal at every corner, then ten mismatch samples at ss_cold
-comparator-in-stage: setup netlist cosim
+comparator-in-stage: setup netlist cosim merged
 	signoff sim records/records.toml comparator_in_stage --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_CORES) --out build/signoff/comparator_in_stage_nominal
 	signoff sim records/records.toml comparator_in_stage -j $(RECORD_CORES)
 
@@ -53,8 +58,8 @@ crossings: setup netlist
 
 # op-amp rows on the schematic netlists; the sign-off judges them on the extracted ones
 opamp-schematic: setup netlist cosim
-	signoff sim signoff/adc.toml opamp_loop --schematic
-	signoff sim signoff/opamp.toml opamp_alone --schematic
+	signoff sim signoff/adc.toml opamp_loop --schematic -j 2
+	signoff sim signoff/opamp.toml opamp_alone --schematic -j 2
 
 clean:
 	rm -rf build
@@ -72,7 +77,7 @@ layout: $(DRAWN:%=build/layout/%.done)
 
 # A stamp marks a GDS that went through the KLayout step too, so a GDS left by a bare Magic
 # run is remade. CI's main job reads the GDS while the tests run, so it is not remade there.
-build/layout/%.done: layout/%.tcl layout/extblock.py layout/png.py
+build/layout/%.done: layout/%.tcl layout/devices.tcl layout/extblock.py layout/png.py
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 || (tail -20 build/layout/$*.magic.log; exit 1)
@@ -80,5 +85,14 @@ build/layout/%.done: layout/%.tcl layout/extblock.py layout/png.py
 	klayout -b -r layout/extblock.py -rd gds=build/layout/$*.gds
 	klayout -b -r layout/png.py -rd gds=build/layout/$*.gds -rd png=doc/layout_$*.png
 	@touch $@
+
+# Magic's extraction of the op-amp with its identical fingers merged into one device with m, for
+# the converter's sign-off and the recorded runs
+merged: build/merged/stage1_opamp.spice
+
+build/merged/stage1_opamp.spice: build/layout/stage1_opamp.done build/xschem/stage1_opamp.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/opamp.toml stage1_opamp
+	python3 -m layout.merge_fingers build/extracted/stage1_opamp.spice $@
 
 -include rtl/rtl.mk

@@ -13,6 +13,7 @@ whole converter converting a full-scale ramp of 16 levels
 .csparam tick_value = {tick}
 .csparam t0_value = {t0}
 .csparam half_vdd = {vdd / 2}
+.csparam max_step = {tick / 5}
 
 .param lsb = {1.2 / 1024}
 .param l0 = {(2.5 - 512) * lsb} l1 = {(86.5 - 512) * lsb} l2 = {(170.5 - 512) * lsb} l3 = {(254.5 - 512) * lsb}
@@ -25,6 +26,9 @@ whole converter converting a full-scale ramp of 16 levels
 * switched-capacitor nodes of the extracted op-amp with the top-plate shorts.
 .ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
 + v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
+
+* Trapezoidal integration takes a quarter fewer time points than gear on this circuit.
+.option method=trap
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
@@ -67,7 +71,7 @@ xconverter vinp vinn clk reset_n speed_pin d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid v
 set num_threads=1
 save v(vdd_ip) i(vsupply) v(level) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xconverter.track1)
 let stop = t0_value + (34 * 16 + 13) * tick_value
-tran 0.5n $&stop
+tran 0.5n $&stop 0 $&max_step
 
 * the inputs and reads below assume that conversion 0 starts at t0
 let track_expected = t0_value + 4 * tick_value

@@ -6,8 +6,9 @@ input switches and stage-1 array over full-scale input steps: largest voltage ac
 .csparam tick_value = {tick}
 
 * supply, references and common mode
-vsupply supply_source 0 {vdd}
-rsupply supply_source vdd_ip 1
+* The supply is ideal here, because the limit is the supply's maximum, and a source resistance
+* lets the node stand above the source whenever the booster returns charge to it.
+vsupply vdd_ip 0 {vdd}
 vrefp_source vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 10
 vrefn_source vrefn_s 0 {vrefn}

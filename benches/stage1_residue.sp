@@ -8,28 +8,30 @@ stage-1 residue at 16 levels 30 mV from the sub-ADC thresholds
 .csparam tick_value = {tick}
 .csparam half_vdd = {vdd / 2}
 
-* 2 warm-up conversions at a code centre, then level k in conversion k + 2: k even sits margin
+* a warm-up conversion at a code centre, then level k in conversion k + 1: k even sits margin
 * below the upper threshold of code k, k odd margin above the lower one. The thresholds at odd
 * multiples of 75 mV are those of the fourth decision.
 .param margin = 0.03
-vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
-+ {t0+26*tick} 0.0375 {t0+26*tick+0.2n} {-0.525 - margin} {t0+42*tick} {-0.525 - margin} {t0+42*tick+0.2n} {-0.525 + margin}
-+ {t0+58*tick} {-0.525 + margin} {t0+58*tick+0.2n} {-0.375 - margin} {t0+74*tick} {-0.375 - margin} {t0+74*tick+0.2n} {-0.375 + margin}
-+ {t0+90*tick} {-0.375 + margin} {t0+90*tick+0.2n} {-0.225 - margin} {t0+106*tick} {-0.225 - margin} {t0+106*tick+0.2n} {-0.225 + margin}
-+ {t0+122*tick} {-0.225 + margin} {t0+122*tick+0.2n} {-0.075 - margin} {t0+138*tick} {-0.075 - margin} {t0+138*tick+0.2n} {-0.075 + margin}
-+ {t0+154*tick} {-0.075 + margin} {t0+154*tick+0.2n} {0.075 - margin} {t0+170*tick} {0.075 - margin} {t0+170*tick+0.2n} {0.075 + margin}
-+ {t0+186*tick} {0.075 + margin} {t0+186*tick+0.2n} {0.225 - margin} {t0+202*tick} {0.225 - margin} {t0+202*tick+0.2n} {0.225 + margin}
-+ {t0+218*tick} {0.225 + margin} {t0+218*tick+0.2n} {0.375 - margin} {t0+234*tick} {0.375 - margin} {t0+234*tick+0.2n} {0.375 + margin}
-+ {t0+250*tick} {0.375 + margin} {t0+250*tick+0.2n} {0.525 - margin} {t0+266*tick} {0.525 - margin} {t0+266*tick+0.2n} {0.525 + margin})
+vlevel level 0 pwl(0 0.0375
++ {t0+10*tick} 0.0375 {t0+10*tick+0.2n} {-0.525 - margin} {t0+26*tick} {-0.525 - margin} {t0+26*tick+0.2n} {-0.525 + margin}
++ {t0+42*tick} {-0.525 + margin} {t0+42*tick+0.2n} {-0.375 - margin} {t0+58*tick} {-0.375 - margin} {t0+58*tick+0.2n} {-0.375 + margin}
++ {t0+74*tick} {-0.375 + margin} {t0+74*tick+0.2n} {-0.225 - margin} {t0+90*tick} {-0.225 - margin} {t0+90*tick+0.2n} {-0.225 + margin}
++ {t0+106*tick} {-0.225 + margin} {t0+106*tick+0.2n} {-0.075 - margin} {t0+122*tick} {-0.075 - margin} {t0+122*tick+0.2n} {-0.075 + margin}
++ {t0+138*tick} {-0.075 + margin} {t0+138*tick+0.2n} {0.075 - margin} {t0+154*tick} {0.075 - margin} {t0+154*tick+0.2n} {0.075 + margin}
++ {t0+170*tick} {0.075 + margin} {t0+170*tick+0.2n} {0.225 - margin} {t0+186*tick} {0.225 - margin} {t0+186*tick+0.2n} {0.225 + margin}
++ {t0+202*tick} {0.225 + margin} {t0+202*tick+0.2n} {0.375 - margin} {t0+218*tick} {0.375 - margin} {t0+218*tick+0.2n} {0.375 + margin}
++ {t0+234*tick} {0.375 + margin} {t0+234*tick+0.2n} {0.525 - margin} {t0+250*tick} {0.525 - margin} {t0+250*tick+0.2n} {0.525 + margin})
 
 * The CMFB node starts at its settled value of the corner, told apart by the supply, from
-* opamp_alone at tt, ss_cold and ff_hot; two warm-up conversions remove what is left.
+* opamp_alone at tt, ss_cold and ff_hot. After one warm-up conversion the first residues read
+* within 0.3 mV of a run with two, far inside the 150 mV goal.
 .ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
 + v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 
 * reltol 1e-3 moves the residues by at most 0.05 mV against 1e-4, far inside the 150 mV goal,
-* and cuts the run time by 40%
-.option reltol=1e-3
+* and cuts the run time by 40%. Trapezoidal integration moves them by 0.06 mV against gear and
+* takes a tenth fewer time points.
+.option reltol=1e-3 method=trap
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
@@ -67,14 +69,14 @@ xload resp resn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn v
 .control
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
-let stop = (5 + 18 * 16) * tick_value
+let stop = (5 + 17 * 16) * tick_value
 tran 0.5n $&stop
 
 * the residue of conversion n is read where sample2 next falls after its tick 12
 echo "level residue" > residues.txt
 let residue = v(resp) - v(resn)
 let previous = 0
-let n = 2
+let n = 1
 repeat 16
   let search_from = (5 + 16 * n + 12) * tick_value
   meas tran sampled when v(sample2)=$&half_vdd fall=1 td=$&search_from

@@ -19,6 +19,9 @@ vlevel level 0 pwl(0 0.0375 {t0+10*tick} 0.0375 {t0+10*tick+0.2n} 0.0375
 .ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
 + v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 
+* Trapezoidal integration takes a tenth fewer time points than gear on this circuit.
+.option method=trap
+
 * supply, references and common mode
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd_ip 1
@@ -83,12 +86,13 @@ repeat 6
 end
 
 * same conversions with the clock slowed sixteen times, the op-amp still at full current: 700 ns
-* of amplify, where the residue is also read 350 ns earlier to show that it is final
+* of amplify, where the residue is also read 350 ns earlier to show that it is final; steps may
+* reach 10 ns here, since the residues stand flat for hundreds of ns before each read
 alterparam tick = 100n
 reset
 let tick_value = 100n
 let stop = (5 + 8 * 16) * tick_value
-tran 2n $&stop
+tran 2n $&stop 0 10n
 
 echo "level residue_slow residue_half" > slow.txt
 let residue = v(resp) - v(resn)

@@ -197,6 +197,13 @@ Stress over the rails at ff_hot
    node within 20 mV of a rail as the rail. The unfiltered peak is printed beside it as
    stress_peak_v. The filter still reads a floating node 0.11 V below ground (1.43 V).
 
+Supply node above the supply in the stress bench
+   Cause: input_switch_stress fed the supply through 1 ohm, and at ff_hot the booster's return
+   current stood the node 0.3 mV above the 1.32 V source, so the edge-ordering inverter, across
+   the supply, read 1.3201 V against the 1.32 V goal in the CI run of 2026-12-21. Fix: the bench's
+   supply is ideal, since the goal is the supply's maximum; every other node is still read as
+   simulated.
+
 Kit's isolation box stops the operating point
    Cause: the kit's isolbox diode made the operating point fail in stage1_settling at ff_hot and
    in 7 of 16 mismatch samples of stage1_residue at tt. Fix: none in the circuit. The isolated

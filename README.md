@@ -171,13 +171,6 @@ tick 3 (the sampling instant), and decides at the ends of ticks 4 to 7. The op-a
 the end of tick 7 and amplifies from the middle of tick 8 to the end of tick 15, and stage 2 samples
 the residue in the middle of tick 15 and decides it during ticks 0 to 6 of the next conversion.
 
-## Timing
-
-A conversion takes 16 ticks. Stage 1 tracks in ticks 0 to 3, opens its top plates in the middle of
-tick 3 (the sampling instant), and decides at the ends of ticks 4 to 7. The op-amp is reset until
-the end of tick 7 and amplifies from the middle of tick 8 to the end of tick 15, and stage 2 samples
-the residue in the middle of tick 15 and decides it during ticks 0 to 6 of the next conversion.
-
 ## Files
 
 | Folder | Contents |
