@@ -9,8 +9,11 @@ stage-1 comparator threshold on the real array through its four decisions, found
 .csparam tick_value = {tick}
 .csparam half_vdd = {vdd / 2}
 
-* conversion 0 converts -vin, which leaves the opposite code's history, and conversion 1 converts vin
-vlevel level 0 pwl(0 {-vin} {t0+10*tick} {-vin} {t0+10*tick+0.2n} {vin})
+* Conversion 0 converts the opposite sign 5 mV further out, which leaves the opposite code's
+* history, and conversion 1 converts vin. The history level is never zero, since a zero input
+* balances the latch at the operating point, which then fails at tt.
+.param history = {vin >= 0 ? -vin - 0.005 : -vin + 0.005}
+vlevel level 0 pwl(0 {history} {t0+10*tick} {history} {t0+10*tick+0.2n} {vin})
 
 .ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)} v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 

@@ -56,6 +56,33 @@ Layout rebuilt under a running bench
    Cause: ``make layout`` remade the GDS on every call, and CI's main job reads it while
    ``make test`` starts. Fix: a stamp after the KLayout step, made only when a script changes.
 
+CI time with the extracted op-amp
+   Cause: the CI run of 2026-12-21 took 61 minutes, 54 of them in ``signoff/adc.toml``, and
+   305.6 minutes of single-threaded runs. Magic writes the op-amp as 290 single fingers against
+   the schematic's 61 devices, and evaluating the devices takes nine tenths of a run, so a
+   stage-1 bench with the extracted op-amp ran about a fifth slower. Every clock edge costs 40 to
+   80 time points, since ngspice restarts its step after each breakpoint of the sources and the
+   logic's bridges, and the tick's quiet half costs few, so a longer step limit helps little.
+   ``make ramp`` ran on two cores beside eight sign-off runs, and the longest benches started
+   last. Fix: the converter's sign-off simulates Magic's netlist with identical fingers merged
+   into one device with m (78 devices, ``make merged``), which reads the opamp_loop figures of
+   Magic's own netlist within 0.003 degrees and a residue within 0.1 uV; stage1_residue,
+   stage1_settling and converter_ramp integrate by the trapezoidal rule, which takes a tenth to a
+   quarter fewer points and moves a residue by at most 0.06 mV; the ramp's step may reach a fifth
+   of a tick and the settling reference's 10 ns; stage1_residue has one warm-up conversion in
+   place of two; the longest benches start first; the three sign-offs run side by side on seven,
+   one and one cores. A trial of ``signoff/adc.toml`` on six cores beside ``make ramp``, before
+   the new order and the single warm-up, took 34.5 minutes and 187.5 minutes of runs. Its figures
+   matched the CI run's within 0.03 mV of settling error and 0.01 dB of gain, except that the
+   mismatch samples of stage1_residue drew anew, since the merged op-amp has fewer devices to
+   draw for, and read 56.0 mV of largest residue against 72.6 mV.
+
+Fingers merged into ng
+   Cause: the first merge gave each device the summed width with the finger count in ng. The
+   kit's model then gives a device of three fingers 26.3 fF of gate capacitance against 29.5 fF
+   for the same fingers drawn apart, and opamp_loop read a crossover of 47.3 MHz against 43.8 MHz
+   at tt. Fix: identical fingers merge into m, which the model multiplies exactly.
+
 Bias generator
 --------------
 
@@ -351,7 +378,10 @@ Residue settling at ss_cold
    With both shorts, stage1_settling reads 1.58 mV at ss_cold on the schematic while designing
    (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
    with the extracted op-amp in the CI run of 2026-12-21. What is left, -5.25 mV/V of residue at
-   ss_cold, is the op-amp's own settling into its real load. The row stays pending.
+   ss_cold, is the op-amp's own settling into its real load. A scratch copy of the extracted
+   stage1_settling deck at ss_cold with the bias resistor 10% and 15% shorter, which raises every
+   bias current by about 23% and 38%, read 1.68 and 1.51 mV, so more current alone would need
+   about twice the op-amp's power and less room at ff_hot. The row stays pending.
 
 Residue error at ff_hot after the repairs
    Seen: stage1_settling at ff_hot read 0.17 mV with the redesigned op-amp and the old input switch
@@ -379,6 +409,14 @@ Gain at the crossing of ff, 85 C and 1.08 V
       extracted settling at ff_hot checked again.
 
    The case is the row of ``signoff/crossing.toml`` and stands in the pending list.
+
+Op-amp input offset over the plan's target
+   Seen: ``make offsets`` reads an input offset sigma of 2.58 mV over 200 samples at ss_cold on
+   the extracted op-amp, against the plan's 1.5 mV for the pair. The 32/0.2 um input devices,
+   chosen for room at ff_hot, give 1.5 mV of threshold sigma each. A pair of the target would need
+   about three times the gate area, with the sum node's load and the settling that comes with it.
+   Not changed: with the comparators' 200-sample sigmas the residue carries 19.8 mV of sigma
+   against the plan's 25 mV.
 
 Step error of the loop bench
    Seen: opamp_loop prints step_error_mv against the same residue at a clock four times slower,

@@ -108,8 +108,8 @@ Inputs 3 mV from the fourth-decision thresholds
 
 ``make fourth-decision`` runs stage1_residue with its 16 levels 3 mV from the thresholds of the
 fourth stage-1 decision (odd multiples of 75 mV) in place of 30 mV. A right decision leaves a
-residue of 4 (37.5 - 3) = 138 mV and a wrong one 162 mV. The run used the redesigned op-amp and
-input switch, with the op-amp's schematic, before the top-plate shorts.
+residue of 4 (37.5 - 3) = 138 mV and a wrong one 162 mV. The run used the final design, with the
+extracted op-amp and bias and both top-plate shorts.
 
 .. list-table::
    :header-rows: 1
@@ -119,21 +119,22 @@ input switch, with the op-amp's schematic, before the top-plate shorts.
      - Smallest residue magnitude
      - Wrong decisions
    * - tt
-     - 138.2 mV
-     - 138.0 mV
+     - 141.4 mV
+     - 140.5 mV
      - 0 of 16
    * - ss_cold
-     - 136.9 mV
-     - 134.7 mV
+     - 137.5 mV
+     - 136.2 mV
      - 0 of 16
    * - ff_hot
-     - 137.9 mV
-     - 137.5 mV
+     - 139.5 mV
+     - 138.3 mV
      - 0 of 16
 
 The fourth latch decides right with 3 mV of input at every corner, so the preamp, on until the
 end of tick 15, leaves the fourth decision clear of the edge that joins the top plates to the
-op-amp.
+op-amp. The residue magnitudes lie from 1.8 mV below to 3.4 mV above the ideal 138 mV, far from
+the 24 mV between a right and a wrong decision.
 
 Comparator threshold in the stage
 ---------------------------------
@@ -186,10 +187,37 @@ Offsets over 200 samples
 ------------------------
 
 ``make offsets`` runs comparator_offset, stage2_offset and opamp_alone over 200 fixed-seed samples
-at ss_cold and prints the sigma of the stage-1 comparator offset, of the StrongARM offset and of
-the op-amp's input offset, which the error model will use. Only its StrongARM part has been run,
-at tt rather than ss_cold, while the bench was written: a sigma of 4.62 mV over 200 samples, from
--15.1 to +14.3 mV (schematic). The stage-1 comparator and op-amp parts over 200 samples were not
-run, because the machine was taken by the CI run; until they are, the 30-sample sigmas of the
-crossings above and of the sign-off stand for the comparators, and no mismatch figure exists for
-the op-amp's input offset.
+at ss_cold, with the schematic comparators and the extracted op-amp and bias of the final design,
+and gives the sigmas that the error model will use. The op-amp's input offset is read in its
+feedback network at zero residue, at speed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Sigma
+     - Range over 200 samples
+     - Plan's design target
+     - At the residue
+   * - stage-1 comparator
+     - 2.87 mV
+     - -7.06 to +9.11 mV
+     - 5 mV
+     - 12.5 mV (times 4, divided by 0.92)
+   * - op-amp input
+     - 2.58 mV
+     - -7.88 to +6.48 mV
+     - 1.5 mV
+     - 14.7 mV (times 5.7)
+   * - stage-2 StrongARM
+     - 4.43 mV
+     - -14.17 to +13.45 mV
+     - 8 mV
+     - 4.4 mV
+
+The op-amp misses the plan's target for its pair, since the input pair of 32/0.2 um that gives it
+room at ff_hot has 6.4 um2 a device, 1.5 mV of threshold sigma each by the kit's matching
+parameter. Together the three give 19.8 mV of sigma at the residue against the plan's 25 mV, so
+the 115 mV of redundancy left after settling and noise still covers 5.8 sigma. The target is the
+plan's and no row holds it; residue_range over its 16 samples holds the decisions that the
+redundancy must absorb.

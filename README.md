@@ -133,11 +133,13 @@ KLayout, Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_R
 
 | Command | What it does |
 |---|---|
-| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt at both speeds, prints the codes and writes `build/ramp_tt_10msps.png` and `build/ramp_tt_2p5msps.png` (about 35 minutes on two cores) |
-| `make test` | pytest on the measurement code, the RTL tests, then `signoff run` on every configuration in `signoff/` |
+| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt at both speeds, prints the codes and writes `build/ramp_tt_10msps.png` and `build/ramp_tt_2p5msps.png` (about 18 minutes on two cores) |
+| `make test` | pytest on the measurement code, the RTL tests, then `signoff run` on every configuration in `signoff/`, the converter's on seven cores and the others beside it on one each |
 
 `make netlist` writes the cells' netlists to `build/xschem/`, `make layout` draws the two cells into
-`build/layout/` and their pictures into `doc/`, `make cosim` builds the logic for d_cosim,
+`build/layout/` and their pictures into `doc/`, `make merged` writes the op-amp's extracted netlist
+with identical fingers merged, which the converter's benches simulate, `make cosim` builds the
+logic for d_cosim,
 `make opamp-schematic` runs the op-amp's rows on its schematic, and `make symbols` remakes the
 xschem symbols from the schematics. The recorded runs of `doc/recorded_runs.rst` are the targets
 `crossings`, `speed-toggle`, `fourth-decision`, `comparator-in-stage` and `offsets`.
