@@ -98,10 +98,16 @@ and the code just before each sampling instant.
      - 18
      - 6
      - none
+   * - final design, extracted op-amp and bias, both top-plate shorts
+     - 3
+     - 16
+     - 18
+     - 6
+     - none
 
 valid falls within two conversions of each change of the speed pin, which the logic synchronises
 and applies at the next conversion boundary, stays low for 16 conversions and then stays high.
-Every valid code is 617 in both runs.
+Every valid code is 617 in all three runs.
 
 Inputs 3 mV from the fourth-decision thresholds
 -----------------------------------------------
