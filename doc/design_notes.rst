@@ -70,12 +70,16 @@ CI time with the extracted op-amp
    stage1_settling and converter_ramp integrate by the trapezoidal rule, which takes a tenth to a
    quarter fewer points and moves a residue by at most 0.06 mV; the ramp's step may reach a fifth
    of a tick and the settling reference's 10 ns; stage1_residue has one warm-up conversion in
-   place of two; the longest benches start first; the three sign-offs run side by side on seven,
-   one and one cores. A trial of ``signoff/adc.toml`` on six cores beside ``make ramp``, before
-   the new order and the single warm-up, took 34.5 minutes and 187.5 minutes of runs. Its figures
-   matched the CI run's within 0.03 mV of settling error and 0.01 dB of gain, except that the
-   mismatch samples of stage1_residue drew anew, since the merged op-amp has fewer devices to
-   draw for, and read 56.0 mV of largest residue against 72.6 mV.
+   place of two; the three sign-offs run side by side on seven, one and one cores, with
+   ``make ramp`` and ``make opamp-schematic`` after it on two more. The CI run of 2026-12-21 at
+   commit 3e2f296 then took 29.6 minutes from its first make step, 28.1 of them in
+   ``signoff/adc.toml`` and 164.1 minutes of its runs. The sign-off starts its runs in the order
+   of the specification's rows, whatever the order of the benches, so the ramp runs start about
+   15 minutes in and end the run. A trial of ``signoff/adc.toml`` on six cores beside
+   ``make ramp``, before the single warm-up, took 34.5 minutes and 187.5 minutes of runs. Its
+   figures matched the first CI run's within 0.03 mV of settling error and 0.01 dB of gain,
+   except that the mismatch samples of stage1_residue drew anew, since the merged op-amp has
+   fewer devices to draw for, and read 56.0 mV of largest residue against 72.6 mV.
 
 Fingers merged into ng
    Cause: the first merge gave each device the summed width with the finger count in ng. The
@@ -259,6 +263,14 @@ Stage-2 kick in the settling read
    the first version of the drift check failed on that kick alone (0.524 mV). Fix: residues are
    read 0.5 ns before the stage-2 edge.
 
+Operating point of the comparator-in-stage search
+   Cause: the search's first step converts a history of -vin = 0 mV, and with the extracted
+   op-amp and the top-plate shorts the operating point of that balanced state failed at tt. Fix:
+   the history conversion lies 5 mV further out than -vin, never at zero. The tt run still fails
+   its operating point in three of sixteen steps, at inputs such as -0.16 mV, and gives no figure;
+   a scratch copy of such a step converges at reltol 1e-3. Open, since ss_cold, ff_hot and the ten
+   ss_cold samples carry the result.
+
 Ramp fit blind to gain
    Cause: measure.linefit fitted slope and offset freely, so codes all 0, all 512, inverted or
    at half gain gave 0 LSB. Fix: it also prints the gain in codes per LSB and the offset, held by
@@ -377,7 +389,9 @@ Residue settling at ss_cold
 
    With both shorts, stage1_settling reads 1.58 mV at ss_cold on the schematic while designing
    (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
-   with the extracted op-amp in the CI run of 2026-12-21. What is left, -5.25 mV/V of residue at
+   with the extracted op-amp in the first CI run of 2026-12-21; the CI run at commit 3e2f296, with
+   the merged op-amp netlist and trapezoidal integration, read 2.06, 0.09 and 0.79 mV. What is
+   left, -5.25 mV/V of residue at
    ss_cold, is the op-amp's own settling into its real load. A scratch copy of the extracted
    stage1_settling deck at ss_cold with the bias resistor 10% and 15% shorter, which raises every
    bias current by about 23% and 38%, read 1.68 and 1.51 mV, so more current alone would need

@@ -150,7 +150,7 @@ which the first stage-1 decision flips (near 0 mV) and the input at which the fo
 75 mV, after up, down and down), on the real array with floating top plates and the logic, after a
 conversion of the opposite sign. The thresholds are referred to the converter's input, so the
 comparator's own offset appears divided by the array's attenuation of about 0.92. The run used the
-design before the top-plate shorts, with the op-amp's schematic.
+final design, with the extracted op-amp and bias and both top-plate shorts.
 
 .. list-table::
    :header-rows: 1
@@ -158,36 +158,32 @@ design before the top-plate shorts, with the op-amp's schematic.
    * - Run
      - First decision, against 0 mV
      - Fourth decision, against 75 mV
-   * - nominal, tt
-     - +0.08 mV
-     - -0.08 mV
    * - nominal, ss_cold
-     - -0.08 mV
+     - +0.08 mV
      - +0.08 mV
    * - nominal, ff_hot
      - -0.08 mV
      - -0.08 mV
-   * - ss_cold, sample 1
-     - 4.45 mV
-     - 4.45 mV
-   * - ss_cold, sample 2
-     - 1.17 mV
-     - 1.17 mV
-   * - ss_cold, sample 3
-     - 3.67 mV
-     - 3.67 mV
-   * - ss_cold, sample 4
-     - 3.05 mV
-     - 3.98 mV
+   * - ss_cold, samples 1 to 10
+     - -0.23, 1.80, 1.80, -10.23, -4.45, 0.86, 7.27, 1.95, 3.83, 2.89 mV
+     - -0.23, 1.80, 1.64, -8.83, -3.83, 1.48, 6.95, 2.58, 3.52, 2.89 mV
+   * - ss_cold, sigma of 10 samples
+     - 4.81 mV
+     - 4.35 mV
+
+The nominal run at tt gave no figure: the operating point failed in three of its sixteen search
+steps (at an input of -0.16 mV, for one), which voids the run. A scratch copy of that step
+converges at reltol 1e-3 and decides the right way; the bench was not changed for it.
 
 Without mismatch both thresholds sit within the search's resolution of 0.08 mV, so kickback and
 the history of the previous conversion shift no threshold by more than that. With mismatch the
-fourth decision's threshold stays within 0.94 mV of the first's in each sample, against the
-comparator_offset bench's sigma of 2.67 mV at ss_cold in the last sign-off run, so the bench,
-which holds its inputs with 50 ohm and reads one latch event, leaves out less than 1 mV. The run
-was stopped after four of its ten samples to free the machine for CI, so it gives no sigma of its
-own; the same draw cannot be compared sample by sample with the bench's, since the two decks hold
-different devices.
+fourth decision's threshold stays within 1.41 mV of the first's in each sample. The first
+threshold's sigma, 4.81 mV over ten samples, is larger than the comparator_offset bench's
+2.87 mV over 200 samples referred to the input (3.12 mV): about 3.7 mV in quadrature would come from
+what the bench leaves out, the array, its switches and the top-plate shorts. With it the
+residue carries 24.6 mV of sigma against the plan's 25 mV (see below). Ten samples give the
+sigma to within about a quarter, and the draw cannot be compared sample by sample with the
+bench's, since the two decks hold different devices.
 
 Offsets over 200 samples
 ------------------------
@@ -224,6 +220,8 @@ feedback network at zero residue, at speed 1.
 The op-amp misses the plan's target for its pair, since the input pair of 32/0.2 um that gives it
 room at ff_hot has 6.4 um2 a device, 1.5 mV of threshold sigma each by the kit's matching
 parameter. Together the three give 19.8 mV of sigma at the residue against the plan's 25 mV, so
-the 115 mV of redundancy left after settling and noise still covers 5.8 sigma. The target is the
+the 115 mV of redundancy left after settling and noise still covers 5.8 sigma. With the stage-1
+threshold's 4.81 mV from the comparator-in-stage run in place of the bench's, the sum is 24.6 mV
+and the cover 4.7 sigma. The target is the
 plan's and no row holds it; residue_range over its 16 samples holds the decisions that the
 redundancy must absorb.

@@ -27,26 +27,24 @@ transistors through the kit's sg13g2_buf_4 cells, co-simulated in ngspice by d_c
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this repository
-on 2026-12-21. That run of `signoff/adc.toml` ended in SIGNOFF FAIL on three items that were not
-on the pending list: the input-switch stress goal, now listed; the booster-margin goal, which named
-a bench figure that the run does not keep and now bounds a stretch row on it; and the start-up
-fault, whose faulted bench stopped with "timestep too small" at tt and now runs with a 5 ns step
-limit, under which the faulted generator stays at zero current at ss_cold. CI stopped there, so
-`signoff/opamp.toml` (SIGNOFF PASS), `signoff/crossing.toml` (SIGNOFF OPEN) and the op-amp rows on
-the schematic were run right after it on the same commit. The op-amp and
-the bias generator are drawn, and every bench that holds them simulates their extracted netlists
-(C only); the other cells are schematics with estimated wire loads. The model rows have no figure
-yet.
+Every figure below comes from the run of `.ci/run` on a clean clone of this repository with an
+empty HOME on 2026-12-21, at commit 3e2f296, which ended with exit 0 29.6 minutes after its
+first make step.
+`signoff/adc.toml` ended in SIGNOFF OPEN, `signoff/opamp.toml` in SIGNOFF PASS and
+`signoff/crossing.toml` in SIGNOFF OPEN, each failure on the pending list. The op-amp and the bias
+generator are drawn, and every bench that holds them simulates their extracted netlists (C only):
+the converter's sign-off the op-amp's extraction with identical fingers merged, and
+`signoff/opamp.toml` Magic's own. The other cells are schematics with estimated wire loads. The
+model rows have no figure yet.
 
 | Row | Limit | Worst figure | Where | Typical (tt) | Status |
 |---|---|---|---|---|---|
 | opamp_dc_gain | at least 62 dB | 64.0 dB | ff_hot, speed 1 | 68.4 dB | met |
 | opamp_phase_margin | at least 60 deg | 91.6 deg | ff_hot, speed 0 | 92.3 deg | met |
 | cmfb_phase_margin | at least 45 deg | 99.7 deg | tt, speed 1 | 99.7 deg | met |
-| residue_settling | at most 1.2 mV | 2.03 mV (ff_hot 0.78 mV) | ss_cold | 0.13 mV | missed at ss_cold |
+| residue_settling | at most 1.2 mV | 2.06 mV (ff_hot 0.79 mV) | ss_cold | 0.09 mV | missed at ss_cold, pending |
 | comparator_offset | sigma at most 10 mV | 2.83 mV over 30 samples | ss_cold | | met |
-| residue_range | at most 300 mV | 72.6 mV over 16 samples, no decision error | ss_cold | | met |
+| residue_range | at most 300 mV | 56.0 mV over 16 samples, no decision error | ss_cold | | met |
 | ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB, every code exact | every corner | 0.0003 LSB | met |
 | ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | | met |
 | power_10msps | at most 1.1 mW | 0.560 mW | tt | | met |
@@ -55,20 +53,22 @@ yet.
 | bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | 2.95 uA | met |
 | logic_reset_unknowns | 0 bits | 0 bits | Icarus, RTL | | met |
 | logic_reset_cycles | at least 32 cycles | 112 cycles | Icarus, RTL | | met |
-| goal on residue_range, every sample | below 150 mV | 72.6 mV | ss_cold | | met |
+| goal on residue_range, every sample | below 150 mV | 56.0 mV | ss_cold | | met |
 | goals on ramp gain and offset | 0.95 to 1.05, 16 LSB | gain 1.000, offset 0.0000 LSB | every corner | | met |
-| goal on input-switch stress | at most 1.32 V | 1.3201 V (unfiltered peak 1.355 V) | ff_hot | 1.200 V | missed by the supply node, pending |
+| goal on input-switch stress | at most 1.32 V | 1.32 V (unfiltered peak 1.357 V) | ff_hot | 1.20 V | met |
 | goal on input-switch third harmonic | below -74 dBc | -106.3 dBc | ss_cold | -119.0 dBc | met |
-| booster loops' phase margin | at least 60 deg | 70.2 deg | ss_cold, speed 1 | 73.0 deg | met (opamp_loop in that run) |
+| goal on the booster loops' phase margin | at least 60 deg | 70.2 deg | ss_cold, speed 1 | 73.0 deg | met |
 | op-amp alone, phase margin and step error (`signoff/opamp.toml`) | 60 deg, 1.2 mV | 90.7 deg, 0.50 mV | tt, ss_cold | 0.009 mV | met |
 | op-amp gain at ff, 85 C, 1.08 V (`signoff/crossing.toml`) | at least 62 dB | 61.5 dB (64.0 dB at speed 0) | speed 1 | | missed, pending |
 | sndr_10msps, model_agreement, dnl, sndr_2p5msps | | not built | model | | pending |
 | logic_bench_*, logic_flow rows | | not built | | | pending |
 
-The planted faults are the bias generator without its start-up device (schematic and layout,
-caught by bias_started at ss_cold, 0.000 uA, in a run of the faulted copy with the 5 ns step), the
-op-amp layout without the TopVia1 of its CMFB capacitors' top plates (caught by LVS in
-`signoff/opamp.toml`), and the reset and amplify edges swapped in the RTL (caught in that CI run).
+The op-amp rows hold on the schematic too, in `make opamp-schematic` of the same run: worst gain
+64.0 dB, phase margin 90.8 degrees, CMFB margin 94.7 degrees, booster margin 63.9 degrees and
+step error alone 0.40 mV. The planted faults are the bias generator without its start-up device (schematic and
+layout, caught by bias_started at ss_cold and speed 0, 0.000 uA), the op-amp layout without the
+TopVia1 of its CMFB capacitors' top plates (caught by LVS in `signoff/opamp.toml`), and the reset
+and amplify edges swapped in the RTL, all caught in that run.
 
 ![codes against input at tt, 10 MS/s](doc/ramp_tt.png)
 
@@ -78,32 +78,40 @@ the same CI run, against the ideal code of each level; every code is exact at bo
 
 Wall time of each single-threaded ngspice run in that CI run, which is the CPU time of one core:
 
-| Bench | Runs | Wall minutes, summed | Longest run, minutes |
-|---|---|---|---|
-| bias_startup | 6 | 2.0 | 0.4 |
-| comparator_offset | 30 | 4.7 | 0.2 |
-| converter_ramp | 4 | 101.4 | 29.1 |
-| input_switch_linearity | 3 | 7.0 | 2.6 |
-| input_switch_stress | 3 | 6.8 | 2.4 |
-| opamp_loop | 6 | 16.2 | 2.9 |
-| stage1_residue | 16 | 118.7 | 8.6 |
-| stage1_settling | 3 | 48.8 | 18.3 |
-| all | 71 | 305.6 | |
+| Bench | Configuration | Runs | Wall minutes, summed | Longest run, minutes |
+|---|---|---|---|---|
+| stage1_residue | adc | 16 | 60.7 | 4.4 |
+| converter_ramp | adc | 4 | 48.9 | 13.0 |
+| stage1_settling | adc | 3 | 20.8 | 7.6 |
+| opamp_loop | adc | 6 | 14.1 | 2.4 |
+| input_switch_linearity | adc | 3 | 6.4 | 2.2 |
+| input_switch_stress | adc | 3 | 5.6 | 2.0 |
+| comparator_offset | adc | 30 | 5.3 | 0.2 |
+| bias_startup | adc | 6 | 2.3 | 0.4 |
+| opamp_alone | opamp | 6 | 8.9 | 1.9 |
+| opamp_alone | crossing | 2 | 2.9 | 1.9 |
+| converter_ramp | `make ramp` | 2 | 33.2 | 17.1 |
+| opamp_loop and opamp_alone, schematic | `make opamp-schematic` | 12 | 6.5 | 1.0 |
+| all | | 89 | 215.6 | |
 
-The sign-off of `signoff/adc.toml` took 54 minutes of wall time on 8 cores, against the plan's aim of
-30 minutes for the whole CI run, with `make ramp` running beside it on two cores. The extracted
-op-amp slows every run that holds it: a stage1_residue sample took 8.6 minutes against 4.9 with the
-schematic, and the 2.5 MS/s ramp 29 minutes. CI prints this table and its wall time at every run.
+The sign-off of `signoff/adc.toml` took 28.1 minutes on seven cores, with the other two
+configurations beside it on one core each and `make ramp` and `make opamp-schematic` on two more.
+The sign-off starts its runs in the order of the specification's rows, so the four ramp runs,
+the longest, start after the sixteen residue samples, about 15 minutes in, and end the run. CI
+prints its wall time and the sign-offs' part of this table at every run.
 
 ## Layout
 
 The op-amp with its CMFB capacitors and switches, and the bias generator, are drawn by the Magic
 Tcl scripts in `layout/`, which place the kit's devices through its generators and wire them by
-hand. The input pair is one common-centroid device of 16 fingers with a dummy at each end, the
-PMOS loads are common-centroid over two rows, the cascodes are interdigitated in pairs, and the
-four CMFB capacitors form a 2 by 2 common-centroid block. `signoff/opamp.toml` holds both cells to
-zero DRC errors in the kit's KLayout deck, an LVS match and the op-amp's rows on the extracted
-netlists.
+hand with the procedures of `layout/devices.tcl`. The input pair is one common-centroid device
+of 16 fingers with a dummy at each end, the PMOS loads are common-centroid over two rows, the
+cascodes are interdigitated in pairs, and the four CMFB capacitors form a 2 by 2 common-centroid
+block. `signoff/opamp.toml` holds both cells to zero DRC errors in the kit's KLayout deck, an LVS
+match and the op-amp's rows on Magic's extracted netlists. `make merged` writes the op-amp's
+extraction with identical fingers merged into one device with m (78 devices in place of 290),
+which the converter's sign-off and the recorded runs simulate, since it reads the same figures and
+runs a fifth faster.
 
 | Cell | Size | Area |
 |---|---|---|
