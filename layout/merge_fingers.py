@@ -1,6 +1,6 @@
 import sys
 
-SUMMED = ("ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -30,7 +30,7 @@ def parse_transistor(line):
             raise ValueError(f"transistor parameter without a value: {line}")
         key, value = word.split("=", 1)
         parameters[key.lower()] = value
-    for key in ("w", "l") + SUMMED:
+    for key in ("w", "l") + JUNCTIONS:
         if key not in parameters:
             raise ValueError(f"transistor line without {key}: {line}")
         number(parameters[key])
@@ -69,7 +69,7 @@ def merge(lines):
         drain = min(device["drain"], device["source"])
         parameters = oriented(device, drain)
         multiplier = parameters.pop("m", "1")
-        sizes = tuple(sorted((key, number(value) if key in ("w", "l") + SUMMED else value)
+        sizes = tuple(sorted((key, number(value) if key in ("w", "l") + JUNCTIONS else value)
                              for key, value in parameters.items()))
         key = (device["model"], device["gate"], device["bulk"], drain,
                max(device["drain"], device["source"]), sizes)
@@ -100,6 +100,7 @@ def main(arguments):
         raise SystemExit(f"{arguments[0]}: no subcircuit")
     merged = merge(lines)
     with open(arguments[1], "w") as out:
+        out.write(f"* written by layout/merge_fingers.py from {arguments[0]}\n")
         out.write("\n".join(merged) + "\n")
 
 

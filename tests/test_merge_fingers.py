@@ -66,3 +66,14 @@ def test_file_without_subcircuit_fails(tmp_path):
     source.write_text("* nothing here\n")
     with pytest.raises(SystemExit):
         main([str(source), str(tmp_path / "out.spice")])
+
+
+def test_written_file_names_its_generator(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(f".subckt cell a b g vss\nX0 a g b vss sg13_lv_nmos {FINGER}\n"
+                      f"X1 a g b vss sg13_lv_nmos {FINGER}\n.ends\n")
+    merged = tmp_path / "merged.spice"
+    main([str(source), str(merged)])
+    lines = merged.read_text().splitlines()
+    assert lines[0].startswith("* written by layout/merge_fingers.py")
+    assert lines[2] == f"X0 a g b vss sg13_lv_nmos {FINGER} m=2"
