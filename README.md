@@ -147,9 +147,8 @@ KLayout, Verilator, Icarus Verilog and `signoff` on the path, the kit in `$PDK_R
 `make netlist` writes the cells' netlists to `build/xschem/`, `make layout` draws the two cells into
 `build/layout/` and their pictures into `doc/`, `make merged` writes the op-amp's extracted netlist
 with identical fingers merged, which the converter's benches simulate, `make cosim` builds the
-logic for d_cosim,
-`make opamp-schematic` runs the op-amp's rows on its schematic, and `make symbols` remakes the
-xschem symbols from the schematics. The recorded runs of `doc/recorded_runs.rst` are the targets
+logic for d_cosim, `make opamp-schematic` runs the op-amp's rows on its schematic, and
+`make symbols` remakes the xschem symbols from the schematics. The recorded runs of `doc/recorded_runs.rst` are the targets
 `crossings`, `speed-toggle`, `fourth-decision`, `comparator-in-stage` and `offsets`.
 
 ## Ports
