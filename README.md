@@ -31,7 +31,8 @@ Every figure below comes from the run of `.ci/run` on a clean clone of this repo
 empty HOME on 2026-12-21, at commit 3e2f296, which ended with exit 0 29.6 minutes after its
 first make step.
 `signoff/adc.toml` ended in SIGNOFF OPEN, `signoff/opamp.toml` in SIGNOFF PASS and
-`signoff/crossing.toml` in SIGNOFF OPEN, each failure on the pending list. The op-amp and the bias
+`signoff/crossing.toml` in SIGNOFF OPEN, each failure on the pending list. A second run at commit
+d855c43 read the same figures and took 27.2 minutes. The op-amp and the bias
 generator are drawn, and every bench that holds them simulates their extracted netlists (C only):
 the converter's sign-off the op-amp's extraction with identical fingers merged, and
 `signoff/opamp.toml` Magic's own. The other cells are schematics with estimated wire loads. The
