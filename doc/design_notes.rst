@@ -267,9 +267,12 @@ Operating point of the comparator-in-stage search
    Cause: the search's first step converts a history of -vin = 0 mV, and with the extracted
    op-amp and the top-plate shorts the operating point of that balanced state failed at tt. Fix:
    the history conversion lies 5 mV further out than -vin, never at zero. The tt run still fails
-   its operating point in three of sixteen steps, at inputs such as -0.16 mV, and gives no figure;
-   a scratch copy of such a step converges at reltol 1e-3. Open, since ss_cold, ff_hot and the ten
-   ss_cold samples carry the result.
+   its operating point in three of sixteen steps, at inputs such as -0.16 mV, and gives no figure.
+   A scratch copy of such a step converges at reltol 1e-3, with rshunt at 1e11 or with five times
+   the Newton iterations, but a tt run with five times the iterations then failed at its first
+   step, so the failure moves from input to input rather than going away, and no option was
+   taken. Open, since ss_cold, ff_hot and the ten ss_cold samples carry the result; the op-amp's
+   nodes read NaN where it fails.
 
 Ramp fit blind to gain
    Cause: measure.linefit fitted slope and offset freely, so codes all 0, all 512, inverted or
