@@ -10,8 +10,8 @@ stage-1 comparator threshold on the real array through its four decisions, found
 .csparam half_vdd = {vdd / 2}
 
 * Conversion 0 converts the opposite sign 5 mV further out, which leaves the opposite code's
-* history, and conversion 1 converts vin. The history level is never zero, since a zero input
-* balances the latch at the operating point, which then fails at tt.
+* history, and conversion 1 converts vin. The history level is never zero, where the operating
+* point failed at tt.
 .param history = {vin >= 0 ? -vin - 0.005 : -vin + 0.005}
 vlevel level 0 pwl(0 {history} {t0+10*tick} {history} {t0+10*tick+0.2n} {vin})
 

@@ -84,8 +84,8 @@ CI time with the extracted op-amp
 Fingers merged into ng
    Cause: the first merge gave each device the summed width with the finger count in ng. The
    kit's model then gives a device of three fingers 26.3 fF of gate capacitance against 29.5 fF
-   for the same fingers drawn apart, and opamp_loop read a crossover of 47.3 MHz against 43.8 MHz
-   at tt. Fix: identical fingers merge into m, which the model multiplies exactly.
+   for the same fingers drawn apart, and opamp_loop at tt on the extracted op-amp, run while
+   designing, read a crossover of 47.3 MHz against 43.8 MHz. Fix: identical fingers merge into m, which the model multiplies exactly.
 
 Bias generator
 --------------
@@ -231,7 +231,7 @@ Stress over the rails at ff_hot
 Supply node above the supply in the stress bench
    Cause: input_switch_stress fed the supply through 1 ohm, and at ff_hot the booster's return
    current stood the node 0.3 mV above the 1.32 V source, so the edge-ordering inverter, across
-   the supply, read 1.3201 V against the 1.32 V goal in the CI run of 2026-12-21. Fix: the bench's
+   the supply, read 1.3201 V against the 1.32 V goal in the first CI run of 2026-12-21. Fix: the bench's
    supply is ideal, since the goal is the supply's maximum; every other node is still read as
    simulated.
 
@@ -264,9 +264,9 @@ Stage-2 kick in the settling read
    read 0.5 ns before the stage-2 edge.
 
 Operating point of the comparator-in-stage search
-   Cause: the search's first step converts a history of -vin = 0 mV, and with the extracted
-   op-amp and the top-plate shorts the operating point of that balanced state failed at tt. Fix:
-   the history conversion lies 5 mV further out than -vin, never at zero. The tt run still fails
+   Cause: with the extracted op-amp and the top-plate shorts, the operating point of the search's
+   first step at tt, whose history conversion sat at -vin = 0 mV, failed. Fix tried: the history
+   conversion lies 5 mV further out than -vin, never at zero. The tt run still fails
    its operating point in three of sixteen steps, at inputs such as -0.16 mV, and gives no figure.
    A scratch copy of such a step converges at reltol 1e-3, with rshunt at 1e11 or with five times
    the Newton iterations, but a tt run with five times the iterations then failed at its first
@@ -394,10 +394,10 @@ Residue settling at ss_cold
    (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
    with the extracted op-amp in the first CI run of 2026-12-21; the CI run at commit 3e2f296, with
    the merged op-amp netlist and trapezoidal integration, read 2.06, 0.09 and 0.79 mV. What is
-   left, -5.25 mV/V of residue at
-   ss_cold, is the op-amp's own settling into its real load. A scratch copy of the extracted
-   stage1_settling deck at ss_cold with the bias resistor 10% and 15% shorter, which raises every
-   bias current by about 23% and 38%, read 1.68 and 1.51 mV, so more current alone would need
+   left, -5.25 mV/V of residue at ss_cold, is the op-amp's own settling into its real load. A
+   scratch copy of the extracted stage1_settling deck at ss_cold with the bias resistor 10% and
+   15% shorter, which in the constant-gm generator should raise every bias current by about 23%
+   and 38%, read 1.68 and 1.51 mV, so more current alone would need
    about twice the op-amp's power and less room at ff_hot. The row stays pending.
 
 Residue error at ff_hot after the repairs
