@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim layout merged symbols test ramp loop-plot opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings model-plots power-split sine rtl-test-beside
+.PHONY: all setup netlist cosim layout merged symbols test ramp loop-plot opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings model-plots power-split sine rtl-test-beside comparator-delay converter-start
 
 all: netlist cosim
 
@@ -65,6 +65,14 @@ comparator-in-stage: setup netlist cosim layout merged
 # supply power of each block over converter_ramp's 16 conversions, at both speeds
 power-split: setup netlist cosim layout merged
 	signoff sim records/records.toml power_split --corner tt -j 2
+
+# each comparator's decision time against its input at every corner
+comparator-delay: setup netlist layout
+	signoff sim records/records.toml comparator_delay --corner ss_cold,tt,ff_hot -j $(RECORD_CORES)
+
+# the whole converter started from its operating point at six DC inputs, at every corner
+converter-start: setup netlist cosim layout merged
+	signoff sim records/records.toml converter_start --corner tt,ss_cold,ff_hot -j $(RECORD_CORES)
 
 crossings: setup netlist layout
 	signoff sim records/crossings.toml opamp_loop opamp_alone comparator_offset stage2_offset bias_startup -j $(RECORD_CORES)

@@ -21,11 +21,9 @@ whole converter converting a full-scale ramp of 16 levels
 .param l8 = {(546.5 - 512) * lsb} l9 = {(630.5 - 512) * lsb} l10 = {(650.5 - 512) * lsb} l11 = {(734.5 - 512) * lsb}
 .param l12 = {(818.5 - 512) * lsb} l13 = {(838.5 - 512) * lsb} l14 = {(922.5 - 512) * lsb} l15 = {(1006.5 - 512) * lsb}
 
-* The CMFB node, the sum nodes and the op-amp outputs start at their settled values of the corner,
-* told apart by the supply, because the operating point does not converge from the floating
-* switched-capacitor nodes of the extracted op-amp with the top-plate shorts.
+* The CMFB node has only capacitors by design and starts at its settled value of the corner, told
+* apart by the supply. The other switched-capacitor nodes are held by the drivers in reset.
 .ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
-+ v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
 
 * Trapezoidal integration takes a quarter fewer time points than gear on this circuit.
 .option method=trap
@@ -95,12 +93,12 @@ repeat 33
   let weight = 512
   foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
     meas tran bit_now find v($bit) at=$&t_read
-    if bit_now > half_vdd
+    if bit_now gt half_vdd
       let code = code + weight
     end
     let weight = weight / 2
   end
-  let valid_bit = valid_now > half_vdd
+  let valid_bit = valid_now gt half_vdd
   echo "$&n $&level_now $&code $&valid_bit" >> codes.txt
   let n = n + 1
 end

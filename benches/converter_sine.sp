@@ -14,9 +14,8 @@ whole converter converting a coherent sine of 7 cycles in 64 conversions
 .csparam half_vdd = {vdd / 2}
 .csparam max_step = {tick / 5}
 
-* floating switched-capacitor nodes at their settled values of the corner, as in converter_ramp
+* the CMFB node at its settled value of the corner, as in converter_ramp
 .ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
-+ v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
 
 .option method=trap
 
@@ -69,12 +68,12 @@ repeat 82
   let weight = 512
   foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
     meas tran bit_now find v($bit) at=$&t_read
-    if bit_now > half_vdd
+    if bit_now gt half_vdd
       let code = code + weight
     end
     let weight = weight / 2
   end
-  let valid_bit = valid_now > half_vdd
+  let valid_bit = valid_now gt half_vdd
   echo "$&n $&t_sample $&level_now $&code $&valid_bit" >> codes.txt
   let n = n + 1
 end

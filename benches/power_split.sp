@@ -19,7 +19,6 @@ whole converter on the full-scale ramp, supply power of each block
 .param l12 = {(818.5 - 512) * lsb} l13 = {(838.5 - 512) * lsb} l14 = {(922.5 - 512) * lsb} l15 = {(1006.5 - 512) * lsb}
 
 .ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
-+ v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
 
 .option method=trap
 

@@ -15,9 +15,8 @@ whole converter with a DC input while speed falls from 10 to 2.5 MS/s and rises 
 * 105.5 LSB above mid-scale, the middle of code 617
 .param level = {105.5 * 1.2 / 1024}
 
-* floating switched-capacitor nodes at their settled values of the corner, as in converter_ramp
+* the CMFB node at its settled value of the corner, as in converter_ramp
 .ic v(xconverter.xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
-+ v(xconverter.resp)=0.6 v(xconverter.resn)=0.6 v(xconverter.xstage1.sump)=0.6 v(xconverter.xstage1.sumn)=0.6
 
 * supply, references and common mode
 vsupply supply_source 0 {vdd}

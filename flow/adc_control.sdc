@@ -22,8 +22,9 @@ set comparator1_clock [get_pins latch1_gate/GCLK]
 set comparator2_clock [get_pins clk2_gate/GCLK]
 
 # drive and load
-# Every output drives one of the kit's sg13g2_buf_4 (3.7 fF) beside the analog
-# cells, through about 10 fF of wire.
+# Every output drives one of the kit's sg13g2_buf_4 (3.7 fF), or for sample1,
+# opamp_reset and sample2 the sg13g2_nand2b_1 that holds them high in reset,
+# beside the analog cells, through about 10 fF of wire.
 set data_inputs [get_ports {reset_n speed cmp1 cmp2}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs
 set_load 0.015 [all_outputs]

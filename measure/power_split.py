@@ -20,7 +20,7 @@ BLOCKS = [
     ("bias", ["xconverter.xstage1.xbias.*"]),
     ("stage2_dac", ["xconverter.xdac2.*"]),
     ("stage2_comparator", ["xconverter.xcomparator2.*"]),
-    ("output_buffers", ["xconverter.xcontrol.xdrive_*"]),
+    ("output_buffers", ["xconverter.xcontrol.xdrive_*", "xconverter.xcontrol.xpark_*"]),
 ]
 CONVERTER = "xconverter."
 MOS_TYPES = {"nsg13_lv_nmos": "nmos", "nsg13_lv_pmos": "pmos"}

@@ -40,8 +40,13 @@ aresult [logic_dout_9 logic_dout_8 logic_dout_7 logic_dout_6 logic_dout_5 logic_
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * drivers
+* reset_n forces sample1, opamp_reset and sample2 high at their drivers (nand2b: A_N or not B),
+* which are also their reset levels in the logic. Both arrays' top plates then sit at vcm and the
+* op-amp in its reset from power-up, before the logic's registers have seen a clock edge, so the
+* switched-capacitor nodes have a DC path at the operating point at any input.
 xdrive_track1 track1 drive_track1 vdd vss sg13g2_buf_4
-xdrive_sample1 sample1 drive_sample1 vdd vss sg13g2_buf_4
+xpark_sample1 park_sample1 drive_sample1 reset_n vdd vss sg13g2_nand2b_1
+xdrive_sample1 sample1 park_sample1 vdd vss sg13g2_buf_4
 xdrive_preamp_en preamp_en drive_preamp_en vdd vss sg13g2_buf_4
 xdrive_latch1 latch1 drive_latch1 vdd vss sg13g2_buf_4
 xdrive_up1_3 up1[3] drive_up1_3 vdd vss sg13g2_buf_4
@@ -52,10 +57,12 @@ xdrive_dn1_3 dn1[3] drive_dn1_3 vdd vss sg13g2_buf_4
 xdrive_dn1_2 dn1[2] drive_dn1_2 vdd vss sg13g2_buf_4
 xdrive_dn1_1 dn1[1] drive_dn1_1 vdd vss sg13g2_buf_4
 xdrive_dn1_0 dn1[0] drive_dn1_0 vdd vss sg13g2_buf_4
-xdrive_opamp_reset opamp_reset drive_opamp_reset vdd vss sg13g2_buf_4
+xpark_opamp_reset park_opamp_reset drive_opamp_reset reset_n vdd vss sg13g2_nand2b_1
+xdrive_opamp_reset opamp_reset park_opamp_reset vdd vss sg13g2_buf_4
 xdrive_amplify amplify drive_amplify vdd vss sg13g2_buf_4
 xdrive_track2 track2 drive_track2 vdd vss sg13g2_buf_4
-xdrive_sample2 sample2 drive_sample2 vdd vss sg13g2_buf_4
+xpark_sample2 park_sample2 drive_sample2 reset_n vdd vss sg13g2_nand2b_1
+xdrive_sample2 sample2 park_sample2 vdd vss sg13g2_buf_4
 xdrive_clk2 clk2 drive_clk2 vdd vss sg13g2_buf_4
 xdrive_up2_5 up2[5] drive_up2_5 vdd vss sg13g2_buf_4
 xdrive_up2_4 up2[4] drive_up2_4 vdd vss sg13g2_buf_4
