@@ -32,6 +32,21 @@ Operating point of the converter with the extracted op-amp
    failed. Fix: the CMFB node, the sum nodes and the op-amp outputs start at their settled values
    of the corner, as in the stage-1 benches; the operating point then converges at every corner.
 
+Operating point at some inputs
+   Cause: the logic's outputs are all low until its first clock edge, so at the operating point
+   both arrays' top plates, the sum nodes and the CMFB capacitors had no DC path. Gmin and source
+   stepping failed at every input and only ngspice's transient fallback found a point, which a
+   copy of the ramp deck reached at -598 and 0 mV but not at +127 mV at tt ("Transient op
+   failed, timestep too small"). Holding either array's top plates at vcm alone let the operating
+   point converge by gmin stepping. Fix: reset_n forces sample1, opamp_reset and sample2 high at
+   their drivers through an sg13g2_nand2b_1 before each sg13g2_buf_4, which are their reset
+   levels in the logic too, so both arrays' top plates sit at vcm and the op-amp in its reset
+   from power-up on. The recorded converter_start run converges by gmin stepping at six inputs
+   from -598 to +598 mV at tt, ss_cold and ff_hot, and the converter decks no longer hold the
+   sum nodes and outputs. The CMFB node has only capacitors by design and keeps its initial
+   condition of the corner; without it the operating point still converges, with the node at
+   0.16 V at tt, and the blanked conversions would have to bring it back.
+
 Start-up fault stopped the bench instead of failing it
    Cause: with the start-up device removed from both the schematic and the drawn bias generator,
    bias_startup at tt and speed 0 stopped at 7.06 us with "timestep too small" on the supply node
@@ -349,6 +364,16 @@ Drawn cells still simulated from their schematics
 
 Comparators
 -----------
+
+Decision time at ss_cold
+   Seen: the logic's constraints give each comparator 2.2 ns from its clock gate to its output
+   at the logic, of which the routed logic takes 0.19 ns to its clock port at the slow Liberty.
+   The recorded comparator_delay run, with each output loaded by 13 fF of wire and the
+   sg13g2_buf_1 that the flow puts at the logic's input, reads 1.12 ns for the stage-1
+   comparator and 1.16 ns for the StrongARM at 1 mV and ss_cold, 0.56 and 0.69 ns at tt. The
+   StrongARM still decides 10 uV within 1.43 ns. The stage-1 comparator keeps its previous
+   decision for 0.1 mV after 50 mV of the other sign, because its preamp carries more than that
+   across the half tick; the redundancy takes such an error. No change was needed.
 
 Wrong 1 mV decisions at tt and ff_hot
    Cause: a NAND output latch driven straight from the latch nodes loaded them unequally with its
