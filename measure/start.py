@@ -16,16 +16,18 @@ def ideal_code(level):
 
 
 def start_figures(table, conversions):
-    """code_error_lsb, the largest distance of the first conversions' codes from the ideal code of
-    their input, and the input in mV."""
+    """code_error_lsb, the largest distance of the codes after the first from the ideal code of
+    their input; first_code_error_lsb, that of the first conversion, which valid blanks; and the
+    input in mV."""
     levels, codes = table["level"], table["dout"]
-    if len(codes) != conversions:
+    if len(codes) != conversions or conversions < 2:
         raise MeasurementError(f"{len(codes)} conversions read, {conversions} expected")
     if max(levels) - min(levels) > LSB_V / 10:
         raise MeasurementError("the input moved during the run")
     errors = [code - ideal_code(level) for level, code in zip(levels, codes)]
-    worst = max(errors, key=abs)
-    return {"code_error_lsb": abs(worst), "signed_error_lsb": worst, "level_mv": 1e3 * levels[0]}
+    worst = max(errors[1:], key=abs)
+    return {"code_error_lsb": abs(worst), "signed_error_lsb": worst, "first_code_error_lsb": abs(errors[0]),
+            "level_mv": 1e3 * levels[0]}
 
 
 def main():

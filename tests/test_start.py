@@ -27,9 +27,15 @@ def test_exact_codes_give_zero():
 
 def test_worst_code_in_either_order_and_sign():
     assert start_figures(table(0.127, [620, 618, 621]), 3)["code_error_lsb"] == 2
-    assert start_figures(table(0.127, [621, 618, 620]), 3)["code_error_lsb"] == 2
-    assert start_figures(table(0.127, [622, 619, 620]), 3)["signed_error_lsb"] == 2
-    assert start_figures(table(0.127, [618, 621, 620]), 3)["signed_error_lsb"] == -2
+    assert start_figures(table(0.127, [620, 621, 618]), 3)["code_error_lsb"] == 2
+    assert start_figures(table(0.127, [620, 622, 619]), 3)["signed_error_lsb"] == 2
+    assert start_figures(table(0.127, [620, 618, 621]), 3)["signed_error_lsb"] == -2
+
+
+def test_first_conversion_printed_apart():
+    figures = start_figures(table(0.127, [617, 620, 620]), 3)
+    assert figures["first_code_error_lsb"] == 3
+    assert figures["code_error_lsb"] == 0
 
 
 def test_inverted_or_dead_converter_fails_by_far():
