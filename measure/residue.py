@@ -9,10 +9,12 @@ HALF_STEP_MV = 37.5
 # k and k + 1 on either side of each, as stage1_residue programs them
 FOURTH_THRESHOLDS = [-0.525, -0.375, -0.225, -0.075, 0.075, 0.225, 0.375, 0.525]
 RANGE_MARGIN_V = 0.03
-SETTLING_LEVELS = [0.635, -0.635, 0.08, -0.08, 0.295, -0.295]
+SETTLING_LEVELS = [0.635, -0.635, -0.08, 0.08]
 LEVEL_TOLERANCE_V = 1e-3
-# a tenth of the 1.2 mV settling limit: a reference that moves more is not final
+# a tenth of the 1.2 mV settling limit: a reference that moves more over the slowed amplify
+# phase is not final
 REFERENCE_DRIFT_MV = 0.12
+MEMORY_CONVERSIONS = 4
 
 
 def range_levels(margin):
@@ -41,15 +43,20 @@ def check_levels(read, programmed):
             raise MeasurementError(f"conversion {number} read level {level:.4g} V, {expected:.4g} V programmed")
 
 
-def reference_drift(final_mv, half_mv):
-    """Largest move of the slowed residue over the second half of its amplify phase; fails when
-    the reference is not final."""
-    if len(final_mv) != len(half_mv) or not final_mv:
-        raise MeasurementError(f"{len(final_mv)} final residues against {len(half_mv)} halfway")
-    drift = max(abs(final - half) for final, half in zip(final_mv, half_mv))
+def reference_drift(final_mv, lowest_mv, highest_mv):
+    """Largest span of the slowed residue over its checked part of amplify, which ends at the read;
+    fails when the reference is not final or when a read lies outside its own span."""
+    if not final_mv or not len(final_mv) == len(lowest_mv) == len(highest_mv):
+        raise MeasurementError(f"{len(final_mv)} final residues against {len(lowest_mv)} lowest "
+                               f"and {len(highest_mv)} highest")
+    for number, (final, lowest, highest) in enumerate(zip(final_mv, lowest_mv, highest_mv)):
+        if not lowest <= final <= highest:
+            raise MeasurementError(f"conversion {number}: read {final:.4g} mV outside its span "
+                                   f"{lowest:.4g} to {highest:.4g} mV")
+    drift = max(highest - lowest for lowest, highest in zip(lowest_mv, highest_mv))
     if drift > REFERENCE_DRIFT_MV:
-        raise MeasurementError(f"the slowed residue still moves {drift:.3g} mV in the second half of "
-                               f"amplify, more than {REFERENCE_DRIFT_MV} mV: the reference is not final")
+        raise MeasurementError(f"the slowed residue still moves {drift:.3g} mV over amplify, more than "
+                               f"{REFERENCE_DRIFT_MV} mV: the reference is not final")
     return drift
 
 
@@ -60,6 +67,30 @@ def settling_error(fast_mv, slow_mv):
     return max(abs(fast - slow) for fast, slow in zip(fast_mv, slow_mv))
 
 
+def memory(levels, residues_mv):
+    """Largest difference between the residues of the two conversions of a pair, which convert the
+    same level after opposite stage-2 codes; the pairs are conversions 0 and 1, and 2 and 3."""
+    if len(levels) != MEMORY_CONVERSIONS or len(residues_mv) != MEMORY_CONVERSIONS:
+        raise MeasurementError(f"{len(levels)} levels and {len(residues_mv)} residues, "
+                               f"{MEMORY_CONVERSIONS} conversions expected")
+    pairs = [(0, 1), (2, 3)]
+    for first, second in pairs:
+        if abs(levels[first] - levels[second]) > LEVEL_TOLERANCE_V:
+            raise MeasurementError(f"conversions {first} and {second} read levels {levels[first]:.4g} "
+                                   f"and {levels[second]:.4g} V, not one level")
+    return max(abs(residues_mv[first] - residues_mv[second]) for first, second in pairs)
+
+
+def reference_change(first_levels, check_levels_read, first_mv, check_mv):
+    """Largest move of the reference residue between the run under test and a check run whose
+    amplify phase lasts twice as long; a final reference does not move."""
+    check_levels(first_levels, SETTLING_LEVELS)
+    check_levels(check_levels_read, SETTLING_LEVELS)
+    if len(first_mv) != len(check_mv):
+        raise MeasurementError(f"{len(first_mv)} references against {len(check_mv)} checks")
+    return max(abs(first - check) for first, check in zip(first_mv, check_mv))
+
+
 def main(kind, margin=RANGE_MARGIN_V):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if kind == "range":
@@ -68,13 +99,24 @@ def main(kind, margin=RANGE_MARGIN_V):
         figures = residue_figures([value * 1e3 for value in table["residue"]])
     elif kind == "settling":
         fast = read_table(os.path.join(folder, "fast.txt"), ["level", "residue"])
-        slow = read_table(os.path.join(folder, "slow.txt"), ["level", "residue_slow", "residue_half"])
+        slow = read_table(os.path.join(folder, "slow.txt"),
+                          ["level", "residue_slow", "residue_lowest", "residue_highest"])
         check_levels(fast["level"], SETTLING_LEVELS)
         check_levels(slow["level"], SETTLING_LEVELS)
         final = [value * 1e3 for value in slow["residue_slow"]]
-        drift = reference_drift(final, [value * 1e3 for value in slow["residue_half"]])
+        drift = reference_drift(final, [value * 1e3 for value in slow["residue_lowest"]],
+                                [value * 1e3 for value in slow["residue_highest"]])
         figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]], final),
                    "reference_drift_mv": drift}
+    elif kind == "memory":
+        table = read_table(os.path.join(folder, "memory.txt"), ["level", "residue"])
+        figures = {"memory_mv": memory(table["level"], [value * 1e3 for value in table["residue"]])}
+    elif kind == "reference":
+        first = read_table(os.path.join(folder, "first.txt"), ["level", "residue"])
+        check = read_table(os.path.join(folder, "check.txt"), ["level", "residue"])
+        figures = {"reference_change_mv": reference_change(first["level"], check["level"],
+                                                           [value * 1e3 for value in first["residue"]],
+                                                           [value * 1e3 for value in check["residue"]])}
     else:
         raise MeasurementError(f"unknown residue figure {kind}")
     for name, value in figures.items():

@@ -1,8 +1,14 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from measure.residue import (range_levels, SETTLING_LEVELS, check_levels, reference_drift,
-                             residue_figures, settling_error)
+from measure import residue
+from measure.residue import (range_levels, SETTLING_LEVELS, check_levels, memory, reference_change,
+                             reference_drift, residue_figures, settling_error)
 from measure.table import MeasurementError
+
+CASES = Path(__file__).parent / "cases" / "settling"
 
 
 def test_right_decisions_leave_no_decision_error():
@@ -52,19 +58,94 @@ def test_swapped_levels_fail():
         check_levels(read, SETTLING_LEVELS)
 
 
-def test_final_reference_passes_with_its_drift():
-    assert reference_drift([100.0, -120.0], [100.05, -120.1]) == pytest.approx(0.1)
-    assert reference_drift([-120.0, 100.0], [-120.1, 100.05]) == pytest.approx(0.1)
+def test_final_reference_passes_with_its_widest_span():
+    # final, lowest and highest of each conversion; the second spans 0.1 mV
+    final, lowest, highest = [100.0, -120.0], [99.98, -120.08], [100.01, -119.98]
+    assert reference_drift(final, lowest, highest) == pytest.approx(0.1)
+    assert reference_drift(final[::-1], lowest[::-1], highest[::-1]) == pytest.approx(0.1)
 
 
 def test_reference_that_still_moves_fails():
-    # 1.5 mV over the second half of amplify, as a slow tail at ff_hot would leave
+    # 1.5 mV over amplify, as a slow tail at ff_hot would leave
     with pytest.raises(MeasurementError, match="not final"):
-        reference_drift([100.0, -120.0], [100.0, -121.5])
+        reference_drift([100.0, -120.0], [99.99, -121.5], [100.0, -120.0])
     with pytest.raises(MeasurementError, match="not final"):
-        reference_drift([-120.0, 100.0], [-120.0, 99.85])
+        reference_drift([-120.0, 100.0], [-120.0, 99.85], [-120.0, 100.0])
+
+
+def test_read_outside_its_span_fails():
+    # a span taken over the wrong window, or lowest and highest swapped
+    with pytest.raises(MeasurementError, match="conversion 1"):
+        reference_drift([100.0, -120.0], [99.99, -120.02], [100.01, -120.01])
+    with pytest.raises(MeasurementError, match="conversion 0"):
+        reference_drift([100.0], [100.01], [99.99])
     with pytest.raises(MeasurementError):
-        reference_drift([1.0], [])
+        reference_drift([1.0], [], [1.0])
+
+
+def settling_folder(tmp_path, slow="slow.txt"):
+    shutil.copy(CASES / "fast.txt", tmp_path / "fast.txt")
+    shutil.copy(CASES / slow, tmp_path / "slow.txt")
+    return tmp_path
+
+
+def test_settling_figures_from_the_deck_tables(tmp_path, monkeypatch, capsys):
+    # the second level reads 1.765 mV short of its reference; the first spans 0.065 mV
+    monkeypatch.setenv("SIGNOFF_DIR", str(settling_folder(tmp_path)))
+    residue.main("settling")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_mv"]) == pytest.approx(1.765, abs=1e-6)
+    assert float(printed["reference_drift_mv"]) == pytest.approx(0.065, abs=1e-6)
+
+
+def test_settling_tables_missing_or_garbled_fail(tmp_path, monkeypatch):
+    folder = settling_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    (folder / "slow.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        residue.main("settling")
+    # the reference of a deck that checked only the second half of amplify
+    settling_folder(tmp_path, "slow_half.txt")
+    with pytest.raises(MeasurementError, match="no column residue_lowest"):
+        residue.main("settling")
+    settling_folder(tmp_path)
+    (folder / "fast.txt").write_text((CASES / "fast.txt").read_text().replace("0.128461", "-nan"))
+    with pytest.raises(MeasurementError, match="residue is nan"):
+        residue.main("settling")
+    (folder / "fast.txt").write_text("\n".join((CASES / "fast.txt").read_text().splitlines()[:-1]))
+    with pytest.raises(MeasurementError, match="3 conversions"):
+        residue.main("settling")
+
+
+def test_memory_picks_the_wider_pair_either_way():
+    # residues in mV of one level after the top and the bottom stage-2 code, twice
+    levels = [0.295, 0.295, -0.295, -0.295]
+    assert memory(levels, [128.70, 128.64, -128.60, -128.45]) == pytest.approx(0.15)
+    assert memory(levels, [128.64, 128.70, -128.45, -128.60]) == pytest.approx(0.15)
+    assert memory(levels, [128.45, 128.60, -128.64, -128.70]) == pytest.approx(0.15)
+
+
+def test_memory_of_unlike_levels_or_a_short_table_fails():
+    with pytest.raises(MeasurementError, match="conversions 2 and 3"):
+        memory([0.295, 0.295, -0.295, 0.295], [128.7, 128.6, -128.6, 128.6])
+    with pytest.raises(MeasurementError, match="4 conversions expected"):
+        memory([0.295, 0.295, -0.295], [128.7, 128.6, -128.6])
+
+
+def test_reference_change_picks_the_largest_move_either_way():
+    # references in mV under test and with amplify twice as long, as a leak before amplify leaves
+    first = [288.14, -288.46, 129.30, -129.45]
+    check = [288.78, -289.10, 129.58, -129.74]
+    assert reference_change(SETTLING_LEVELS, SETTLING_LEVELS, first, check) == pytest.approx(0.64)
+    assert reference_change(SETTLING_LEVELS, SETTLING_LEVELS, check, first) == pytest.approx(0.64)
+
+
+def test_reference_change_of_misread_runs_fails():
+    values = [1.0] * 4
+    with pytest.raises(MeasurementError, match="conversion 0"):
+        reference_change(SETTLING_LEVELS[::-1], SETTLING_LEVELS, values, values)
+    with pytest.raises(MeasurementError, match="3 conversions"):
+        reference_change(SETTLING_LEVELS, SETTLING_LEVELS[:3], values, values[:3])
 
 
 def test_range_levels_straddle_the_fourth_thresholds():
