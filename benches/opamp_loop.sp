@@ -24,12 +24,14 @@ vtrack2_source track2_s 0 pulse({vdd} 0 {4 * tick} 200p 200p {8 * tick - 200p} {
 vsample2_source sample2_s 0 pulse({vdd} 0 {3.5 * tick} 200p 200p {8 * tick - 200p} {16 * tick})
 vtrack1_source track1_s 0 pulse(0 {vdd} {4.5 * tick} 200p 200p {3.5 * tick - 200p} {16 * tick})
 vsample1_source sample1_s 0 pulse(0 {vdd} {4.5 * tick} 200p 200p {3 * tick - 200p} {16 * tick})
+vpreamp_source preamp_s 0 pulse({vdd} 0 {4 * tick} 200p 200p {3 * tick - 200p} {16 * tick})
 rreset_source reset_s reset_in 50
 ramplify_source amplify_s amplify_in 50
 rtrack2_source track2_s track2_in 50
 rsample2_source sample2_s sample2_in 50
 rtrack1_source track1_s track1_in 50
 rsample1_source sample1_s sample1_in 50
+rpreamp_source preamp_s preamp_in 50
 * the two-unit group moves to the references at one amplify edge only, a 300 mV residue step;
 * step_at puts it after the end of the first transient until the step runs move it to conversion 0
 .param step_at = 44.5
@@ -42,14 +44,16 @@ xbuffer_track2 track2 track2_in vdd_ip 0 sg13g2_buf_4
 xbuffer_sample2 sample2 sample2_in vdd_ip 0 sg13g2_buf_4
 xbuffer_track1 track1 track1_in vdd_ip 0 sg13g2_buf_4
 xbuffer_sample1 sample1 sample1_in vdd_ip 0 sg13g2_buf_4
+xbuffer_preamp preamp_en preamp_in vdd_ip 0 sg13g2_buf_4
 
-* bias, op-amp and its loads; the SAR codes stay at zero, so the residue is zero
+* bias, op-amp and its loads, wired as in stage 1; the SAR codes stay at zero, so the residue is zero
 xbias speed iopamp ipreamp vdd_ip 0 bias
-* the preamp's input diode, as in the stage-1 comparator
-xpreamp_diode ipreamp ipreamp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xopamp gate_p gate_n outp outn amplify reset iopamp vcm vdd_ip 0 stage1_opamp
 xdac botp[4] botp[3] botp[2] botp[1] botp[0] botn[4] botn[3] botn[2] botn[1] botn[0] topp topn sump sumn outp outn
 + 0 0 step 0 0 0 0 0 track1 sample1 amplify reset vrefp vrefn vcm vdd_ip 0 stage1_dac
+* The comparator's preamp loads the top plates behind the amplify switches; it is on from tick 3
+* to the end of tick 15, and its latch stays low, since it decides only in ticks 4 to 7.
+xcomparator topn topp preamp_en 0 ipreamp cmp1 cmp1_b vdd_ip 0 stage1_comparator
 xstage2 outp outn top2p top2n 0 0 0 0 0 0 0 0 0 0 0 0 track2 sample2 vrefp vrefn vcm vdd_ip 0 stage2_dac
 
 * booster loops: current into the cascode gates, and capacitors that hold the boosters' inputs
@@ -158,12 +162,8 @@ let loop_db = db(loop)
 let loop_phase = 180 * cph(loop) / pi
 let gain_db = db({$voltage_run}.opamp_gain)
 meas ac dc_gain_db find gain_db at=10
-meas ac crossover when loop_db=0
-meas ac crossover_phase find loop_phase when loop_db=0
-let phase_margin_deg = 180 + crossover_phase
-let crossover_mhz = crossover / 1e6
-print phase_margin_deg crossover_mhz
-* loop gain and phase for the datasheet's plot
+* measure.loop takes the crossover and phase margin from this table, and fails the run when the
+* loop crosses unity more than once or stays near it over more than an octave
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt loop_db loop_phase
@@ -217,7 +217,8 @@ let cm_crossover_mhz = cm_crossover / 1e6
 print cm_phase_margin_deg cm_crossover_mhz
 
 * residue step of conversion 0 at the end of amplify, against the same step with the clock four
-* times slower; reset restores the netlist's hold voltages, so they are set again
+* times slower, and the fast step's waveform for its overshoot; reset restores the netlist's hold
+* voltages, so they are set again
 set fast_tick = "$&tick_value"
 let slow_tick = 4 * tick_value
 set slow_tick = "$&slow_tick"
@@ -236,6 +237,9 @@ let residue = v(outp) - v(outn)
 let t_end = 19.5 * $fast_tick
 meas tran residue_fast find residue at=$&t_end
 set residue_fast_value = "$&residue_fast"
+let t_start = 12.5 * $fast_tick
+set step_window = "$&t_start $&t_end"
+wrdata step.txt residue
 alterparam tick = $slow_tick
 reset
 alter vhold_fp dc = $held_fp_value
@@ -252,5 +256,7 @@ let t_end = 19.5 * $slow_tick
 meas tran residue_slow find residue at=$&t_end
 let step_error_mv = 1000 * abs($residue_fast_value - residue_slow)
 print step_error_mv
+echo "start end settled" > step_window.txt
+echo "$step_window $&residue_slow" >> step_window.txt
 .endc
 .end

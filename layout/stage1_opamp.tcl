@@ -14,7 +14,7 @@ set replica_w 4.0;     set replica_l 0.2
 set cascode_w 4.0;     set cascode_l 0.3;         set cascode_fingers 12
 set replica_cascode_fingers 2
 set pcascode_w 10.0;   set pcascode_l 0.5;        set pcascode_fingers 24
-set load_w 10.0;       set load_l 1.0;            set load_fingers 24
+set load_w 20.0;       set load_l 1.0;            set load_fingers 24
 set replica_fingers 4
 set bias_diode_w 0.3;  set bias_diode_l 0.75
 set bias_sink_w 0.4;   set bias_sink_l 0.13
@@ -23,7 +23,7 @@ set shifter_reference_w 0.4;   set shifter_reference_l 0.18
 set shifter_source_w 0.3;      set shifter_source_l 0.75;  set shifter_source_fingers 3
 set booster_tail_w 1.0;        set booster_tail_l 0.13;    set booster_tail_fingers 3
 set booster_pair_w 2.0;        set booster_pair_l 1.0
-set booster_top_w 8.0;         set booster_top_l 0.3
+set booster_top_w 8.0;         set booster_top_l 0.4
 set booster_mirror_w 2.0;      set booster_mirror_l 0.5
 set inverter_n_w 0.5;  set inverter_p_w 1.0;      set switch_l 0.13
 set switch_n_w 0.3;    set switch_p_w 0.6
@@ -264,10 +264,15 @@ foreach row $rows {
   if {$kind ne "p_isolated"} {
     lappend taps [list $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $tap_y $x_start $x]
   }
-  # tall n rows get a second tap strip above, for the 20 um latch-up distance
+  # tall rows get a second tap strip above, for the 20 um latch-up distance; a p row's well
+  # reaches 0.6 um past it
   if {$kind eq "n" && $max_height > 10.0} {
     lappend taps [list n vss [expr {$gate_top + 0.3}] $x_start $x]
     set gate_top [expr {$gate_top + 0.9}]
+  }
+  if {$kind eq "p" && $max_height > 10.0} {
+    lappend taps [list p vdd [expr {$gate_top + 0.3}] $x_start $x]
+    set gate_top [expr {$gate_top + 1.2}]
   }
   if {$kind eq "p"} {
     lappend wells [list [expr {$x_start - 0.5}] [expr {$tap_y - 0.6}] [expr {$x + 0.5}] [expr {$gate_top - 0.3}]]

@@ -1,4 +1,3 @@
-import math
 import sys
 
 import matplotlib
@@ -6,30 +5,15 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from measure.loop import loop_figures
 from measure.table import MeasurementError, read_table
-
-
-def crossover(frequency, gain_db, phase_deg):
-    """First frequency where the loop gain falls through 0 dB, and the phase margin there.
-
-    Both are interpolated linearly in log frequency between the two points around the crossing."""
-    if not (len(frequency) == len(gain_db) == len(phase_deg)) or len(frequency) < 2:
-        raise MeasurementError("loop gain needs equal frequency, gain and phase lists of two points or more")
-    for index in range(len(frequency) - 1):
-        if gain_db[index] >= 0 > gain_db[index + 1]:
-            if frequency[index] <= 0 or frequency[index + 1] <= frequency[index]:
-                raise MeasurementError("loop gain frequencies must rise from above zero")
-            share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
-            low, high = math.log10(frequency[index]), math.log10(frequency[index + 1])
-            phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
-            return 10 ** (low + share * (high - low)), 180 + phase
-    raise MeasurementError("the loop gain never falls through 0 dB")
 
 
 def main(table_path, png_path):
     table = read_table(table_path, ["frequency", "loop_db", "loop_phase"])
     frequency, gain, phase = table["frequency"], table["loop_db"], table["loop_phase"]
-    unity, margin = crossover(frequency, gain, phase)
+    figures = loop_figures(frequency, gain, phase)
+    unity, margin = figures["crossover_mhz"] * 1e6, figures["phase_margin_deg"]
     print(f"crossover {unity / 1e6:.1f} MHz, phase margin {margin:.1f} deg")
 
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=100)

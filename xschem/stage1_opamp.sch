@@ -14,14 +14,14 @@ T {boosted cascode 12 fingers of 4 um, vds 0.27 V at tt; W/L 160 for a low vdsat
 T {boosted cascode 12 fingers of 4 um, as MC1} 790 180 0 0 0.15 0.15 {}
 T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 380 0 0 0.15 0.15 {}
 T {cascode 24 x 10 um, vds 0.41 V at tt, gm/gds 100} 790 580 0 0 0.15 0.15 {}
-T {load 24 x 10 um, L 1 um; 0.19 V across at tt, 0.13 V at ss_cold, 0.21 V at ff 1.08 V} 790 780 0 0 0.15 0.15 {}
-T {load 24 x 10 um, L 1 um; 0.19 V across at tt, 0.13 V at ss_cold, 0.21 V at ff 1.08 V} 790 980 0 0 0.15 0.15 {}
+T {load 24 x 20 um, L 1 um; 0.19 V across at tt, 0.14 V at ss_cold, 0.22 V at ff 1.08 V, where 20 um fingers give gm/gds 65 against 41 for 10 um} 790 780 0 0 0.15 0.15 {}
+T {load 24 x 20 um, as MPL1} 790 980 0 0 0.15 0.15 {}
 T {replica half circuit at one sixth sets the load gate vbp; 6 tail fingers, 16.9 uA at tt} 1490 -20 0 0 0.15 0.15 {}
 T {replica input, one finger of M1, gate at vcm} 1490 180 0 0 0.15 0.15 {}
 T {replica cascode, 2 fingers of MC1, gate on the booster reference near the cascode gate level} 1490 380 0 0 0.15 0.15 {}
 T {replica cascode, 4 fingers} 1490 580 0 0 0.15 0.15 {}
-T {replica load, 4 fingers, diode connected through MPCR} 1490 780 0 0 0.15 0.15 {}
-T {cascode bias diode, 1.6 uA at tt; L 0.75 leaves 0.19 V across the loads at tt, 0.13 V at ss_cold and 0.21 V at ff 1.08 V} 1490 980 0 0 0.15 0.15 {}
+T {replica load, 4 fingers of 20 um, diode connected through MPCR} 1490 780 0 0 0.15 0.15 {}
+T {cascode bias diode, 1.6 uA at tt; L 0.75 leaves 0.19 V across the loads at tt, 0.14 V at ss_cold and 0.22 V at ff 1.08 V} 1490 980 0 0 0.15 0.15 {}
 T {about 1.6 uA for the cascode bias} 1490 1180 0 0 0.15 0.15 {}
 T {shifts the cascode source up into the booster, 4.7 uA at tt} 2190 -20 0 0 0.15 0.15 {}
 T {follower current, 3 fingers of MPB, 4.7 uA at tt; keeps the follower pole far above the booster crossover} 2190 180 0 0 0.15 0.15 {}
@@ -31,13 +31,13 @@ T {reference shifter on the tail node; short and narrow so the input pair keeps 
 T {shifter current, as MSAS} 2190 980 0 0 0.15 0.15 {}
 T {booster tail 3 fingers, 11 uA at tt; the booster loop crosses at 120 to 135 MHz, well above the main loop and below the cascode pole} 2890 -20 0 0 0.15 0.15 {}
 T {booster pair, self-cascoded with MO5A for 28 dB of loop gain} 2890 180 0 0 0.15 0.15 {}
-T {self-cascode top, 4 times wider and short, so the follower sees little gate} 2890 380 0 0 0.15 0.15 {}
+T {self-cascode top, 4 times wider and short, so the follower sees little gate; L 0.4 for booster gain at ff 1.08 V} 2890 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 2890 580 0 0 0.15 0.15 {}
-T {booster mirror, L 0.5 puts its pole well above the booster crossover (65 deg at ss_cold)} 2890 980 0 0 0.15 0.15 {}
+T {booster mirror, L 0.5 puts its pole well above the booster crossover (64 deg at ss_cold)} 2890 980 0 0 0.15 0.15 {}
 T {booster output, as MO3A} 2890 1180 0 0 0.15 0.15 {}
 T {booster tail 3 fingers, 11 uA at tt, as MOTA} 3590 -20 0 0 0.15 0.15 {}
 T {booster pair, self-cascoded with MO5B for 28 dB of loop gain} 3590 180 0 0 0.15 0.15 {}
-T {self-cascode top, 4 times wider and short, so the follower sees little gate} 3590 380 0 0 0.15 0.15 {}
+T {self-cascode top, as MO5A} 3590 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 3590 580 0 0 0.15 0.15 {}
 T {booster mirror, L 0.5 puts its pole well above the booster crossover} 3590 980 0 0 0.15 0.15 {}
 T {booster output, as MO3B} 3590 1180 0 0 0.15 0.15 {}
@@ -111,12 +111,12 @@ C {devices/lab_pin.sym} 680 600 0 0 {name=l37 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l38 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MPL1 l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MPL1 l=1u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l41 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l43 sig_type=std_logic lab=ya}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MPL2 l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MPL2 l=1u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l45 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l47 sig_type=std_logic lab=yb}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l61 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l62 sig_type=std_logic lab=yr}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l63 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPLR l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPLR l=1u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=yr}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2780 200 0 0 {name=l105 sig_type=std_logic lab=xsa}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l106 sig_type=std_logic lab=ka}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=l107 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 2820 200 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MO5A l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MO5A l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l109 sig_type=std_logic lab=xsa}
 C {devices/lab_pin.sym} 2820 370 0 1 {name=l110 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l111 sig_type=std_logic lab=ka}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 2780 600 0 0 {name=l113 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l114 sig_type=std_logic lab=ja}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l115 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MO6A l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MO6A l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 800 0 0 {name=l117 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 2820 770 0 1 {name=l118 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l119 sig_type=std_logic lab=ja}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 3480 200 0 0 {name=l133 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l134 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} 3520 230 0 1 {name=l135 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 3520 200 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MO5B l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MO5B l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 400 0 0 {name=l137 sig_type=std_logic lab=xsb}
 C {devices/lab_pin.sym} 3520 370 0 1 {name=l138 sig_type=std_logic lab=gnb}
 C {devices/lab_pin.sym} 3520 430 0 1 {name=l139 sig_type=std_logic lab=kb}
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 3480 600 0 0 {name=l141 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 3520 570 0 1 {name=l142 sig_type=std_logic lab=jb}
 C {devices/lab_pin.sym} 3520 630 0 1 {name=l143 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 3520 600 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 800 0 0 {name=MO6B l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 800 0 0 {name=MO6B l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l145 sig_type=std_logic lab=xsr}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l146 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l147 sig_type=std_logic lab=jb}
