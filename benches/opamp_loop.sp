@@ -73,19 +73,22 @@ iinject_p 0 sumn dc 0 ac 0
 * The paths hold the operating points and open 1 ns into the transient, so the switched
 * capacitors run free from their refresh voltage; 1 Tohm would lose to switch leakage at DC.
 vrelease release 0 pwl(0 1 1n 0)
+* Each hold starts closed: a switch otherwise enters the operating point after a transient in
+* its last, open state, and ngspice then fell back to a transient operating point with the sum
+* nodes floating at 0.46 V (schematic op-amp, ss_cold, speed 0).
 .model hold_switch sw vt=0.5 vh=0.1 ron=100meg roff=1e13
 vhold_fp sump hold_fp dc 0
-shold_fp hold_fp outp release 0 hold_switch
+shold_fp hold_fp outp release 0 hold_switch on
 vhold_fn sumn hold_fn dc 0
-shold_fn hold_fn outn release 0 hold_switch
+shold_fn hold_fn outn release 0 hold_switch on
 vhold_cc1 outp hold_cc1 dc 0.1
-shold_cc1 hold_cc1 xopamp.cmfb release 0 hold_switch
+shold_cc1 hold_cc1 xopamp.cmfb release 0 hold_switch on
 vhold_cc2 outn hold_cc2 dc 0.1
-shold_cc2 hold_cc2 xopamp.cmfb release 0 hold_switch
+shold_cc2 hold_cc2 xopamp.cmfb release 0 hold_switch on
 vhold_cs1 xopamp.c1t hold_cs1 dc 0.1
-shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch
+shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch on
 vhold_cs2 xopamp.c2t hold_cs2 dc 0.1
-shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch
+shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch on
 
 * common-mode loop by Blackman's formula at the CMFB node: holding the tail node at AC ground
 * opens the loop, since the controlled tail's current then no longer reaches the outputs

@@ -30,13 +30,13 @@ T {follower current, 3 fingers of MPB, 4.7 uA at tt} 2190 580 0 0 0.15 0.15 {}
 T {reference shifter on the tail node; short and narrow so the input pair keeps 0.145 V (ss_cold) to 0.18 V (ff_hot) across it} 2190 780 0 0 0.15 0.15 {}
 T {shifter current, as MSAS} 2190 980 0 0 0.15 0.15 {}
 T {booster tail 3 fingers, 11 uA at tt; the booster loop crosses at 120 to 135 MHz, well above the main loop and below the cascode pole} 2890 -20 0 0 0.15 0.15 {}
-T {booster pair, self-cascoded with MO5A for 28 dB of loop gain} 2890 180 0 0 0.15 0.15 {}
+T {booster pair, self-cascoded with MO5A for 29 dB of loop gain at tt, 25 dB at ff 1.08 V} 2890 180 0 0 0.15 0.15 {}
 T {self-cascode top, 4 times wider and short, so the follower sees little gate; L 0.4 for booster gain at ff 1.08 V} 2890 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 2890 580 0 0 0.15 0.15 {}
 T {booster mirror, L 0.5 puts its pole well above the booster crossover (64 deg at ss_cold)} 2890 980 0 0 0.15 0.15 {}
 T {booster output, as MO3A} 2890 1180 0 0 0.15 0.15 {}
 T {booster tail 3 fingers, 11 uA at tt, as MOTA} 3590 -20 0 0 0.15 0.15 {}
-T {booster pair, self-cascoded with MO5B for 28 dB of loop gain} 3590 180 0 0 0.15 0.15 {}
+T {booster pair, self-cascoded with MO5B, as MO1A} 3590 180 0 0 0.15 0.15 {}
 T {self-cascode top, as MO5A} 3590 380 0 0 0.15 0.15 {}
 T {reference side of the booster pair} 3590 580 0 0 0.15 0.15 {}
 T {booster mirror, L 0.5 puts its pole well above the booster crossover} 3590 980 0 0 0.15 0.15 {}
