@@ -124,9 +124,11 @@ def main():
     loop = read_table(os.path.join(folder, "loop_gain.txt"), ["frequency", "loop_db", "loop_phase"])
     step = read_table(os.path.join(folder, "step.txt"), ["time", "residue"])
     window = read_table(os.path.join(folder, "step_window.txt"), ["start", "end", "settled"])
+    # the overshoot comes first, so that a failed loop still shows it in the log
+    overshoot = overshoot_percent(step["time"], step["residue"], window["start"][0], window["end"][0],
+                                  window["settled"][0])
+    print(f"overshoot_pct = {overshoot:.5g}")
     figures = loop_figures(loop["frequency"], loop["loop_db"], loop["loop_phase"])
-    figures["overshoot_pct"] = overshoot_percent(step["time"], step["residue"], window["start"][0], window["end"][0],
-                                                 window["settled"][0])
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 

@@ -194,3 +194,19 @@ def test_missing_bench_output_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "step_window.txt").write_text("start end settled\n0 1e-9 0.3\n")
     with pytest.raises(MeasurementError, match="not a number|nan"):
         measure.loop.main()
+
+
+def test_bench_output_gives_every_figure(tmp_path, monkeypatch, capsys):
+    import measure.loop
+
+    frequency, gain, phase = sweep(one_pole())
+    rows = "\n".join(f"{f} {g} {p}" for f, g, p in zip(frequency, gain, phase))
+    (tmp_path / "loop_gain.txt").write_text("frequency loop_db loop_phase\n" + rows + "\n")
+    (tmp_path / "step.txt").write_text("time residue\n0 0\n1e-9 -0.2\n2e-9 -0.33\n3e-9 -0.3\n")
+    (tmp_path / "step_window.txt").write_text("start end settled\n0 3e-9 -0.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.loop.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_pct"]) == pytest.approx(10.0)
+    assert float(printed["crossover_mhz"]) == pytest.approx(50.0, rel=1e-3)
+    assert set(printed) == {"overshoot_pct", "crossover_mhz", "phase_margin_deg", "unity_crossings", "unity_band_octaves"}
