@@ -3,38 +3,27 @@ stage-1 residue of the same input after the stage-2 array held opposite codes, r
 .include ../spice/control.spice
 .include ../spice/stage1.spice
 
-* With forced = 0 the converter runs as built, and conversions 2 and 4, and 6 and 8, each convert
-* one level after overrange inputs of opposite signs, whose stage-2 searches end at the top and
-* bottom codes. With forced = 1 every conversion converts the same level, so stage 1 comes to each
-* amplify phase with the same history, and the stage-2 decisions are forced in place of the
-* comparator's: all up in the searches before conversions 2 and 6, all down before the others.
-* The difference between the pairs is then the stage-2 array's memory alone.
-.param forced = 1
+* Every conversion converts the same level, so stage 1 comes to each amplify phase with the same
+* history. A bench source drives the logic's cmp2 in place of the stage-2 comparator: all up in
+* the searches before conversions 4 and 8, all down before the others, so the array comes to
+* conversions 4 and 6, and 8 and 10, from its top and its bottom code. The difference between the
+* pairs is the stage-2 array's memory alone; converter_memory holds the converter's.
 .param tick = 6.25n
 .param t0 = {5 * tick}
-.func step(k) = {t0 + (16 * k + 10) * tick}
 .func start(k) = {t0 + 16 * k * tick}
 .csparam half_vdd = {vdd / 2}
-.param high = {forced ? 0.295 : 0.635}
-.param low = {forced ? 0.295 : -0.635}
-.param read_first = 0.295
-.param read_second = {forced ? 0.295 : -0.295}
-.param warm = {forced ? 0.295 : 0.0375}
+vlevel level 0 0.295
 
-* each level steps in at tick 10 of the conversion before
-vlevel level 0 pwl(0 {warm} {step(0)} {warm} {step(0)+0.2n} {high} {step(1)} {high} {step(1)+0.2n} {read_first}
-+ {step(2)} {read_first} {step(2)+0.2n} {low} {step(3)} {low} {step(3)+0.2n} {read_first}
-+ {step(4)} {read_first} {step(4)+0.2n} {high} {step(5)} {high} {step(5)+0.2n} {read_second}
-+ {step(6)} {read_second} {step(6)+0.2n} {low} {step(7)} {low} {step(7)+0.2n} {read_second})
+* decisions changed at a quarter of tick 0 and of tick 8, away from the logic's sampling edges,
+* through 50 ohm with 200 ps edges
+vdecision decision_source 0 pwl(0 0 {start(4)+0.25*tick} 0 {start(4)+0.25*tick+0.2n} {vdd}
++ {start(4)+8.25*tick} {vdd} {start(4)+8.25*tick+0.2n} 0 {start(8)+0.25*tick} 0
++ {start(8)+0.25*tick+0.2n} {vdd} {start(8)+8.25*tick} {vdd} {start(8)+8.25*tick+0.2n} 0)
+rdecision decision_source cmp2 50
 
-* forced decisions, changed at a quarter of tick 0 and of tick 8, away from the stage-2 decisions
-vforced forced_decision 0 pwl(0 0 {start(2)+0.25*tick} 0 {start(2)+0.25*tick+0.2n} {vdd}
-+ {start(2)+8.25*tick} {vdd} {start(2)+8.25*tick+0.2n} 0 {start(6)+0.25*tick} 0
-+ {start(6)+0.25*tick+0.2n} {vdd} {start(6)+8.25*tick} {vdd} {start(6)+8.25*tick+0.2n} 0)
-bdecision cmp2 0 v = {forced} > 0.5 ? v(forced_decision) : v(cmp2_latched)
-
-* The CMFB node starts at its settled value of the corner, told apart by the supply, as in
-* stage1_settling; two warm-up conversions remove what is left.
+* The CMFB node starts at its settled value of the corner, told apart by the supply, and the
+* outputs and sum nodes at vcm, as in stage1_settling; four warm-up conversions let the SC-CMFB
+* settle the output common mode, as in converter_memory.
 .ic v(xstage1.xopamp.cmfb)={vdd < 1.1 ? 0.565 : (vdd > 1.3 ? 0.416 : 0.494)}
 + v(resp)=0.6 v(resn)=0.6 v(xstage1.sump)=0.6 v(xstage1.sumn)=0.6
 .option method=trap
@@ -70,19 +59,21 @@ xstage1 vinp vinn resp resn track1 sample1 preamp_en latch1 up1[3] up1[2] up1[1]
 + opamp_reset amplify speed_bias cmp1 vrefp vrefn vcm vdd_ip 0 stage1
 xdac2 resp resn top2p top2n up2[5] up2[4] up2[3] up2[2] up2[1] up2[0] dn2[5] dn2[4] dn2[3] dn2[2] dn2[1] dn2[0]
 + track2 sample2 vrefp vrefn vcm vdd_ip 0 stage2_dac
-xcomparator2 top2n top2p clk2 cmp2_latched cmp2_b vdd_ip 0 stage2_comparator
+* the stage-2 comparator still loads the array's top plates and kicks them back; its decisions
+* go nowhere
+xcomparator2 top2n top2p clk2 cmp2_unused cmp2_b vdd_ip 0 stage2_comparator
 
 .control
 set num_threads=1
 save v(resp) v(resn) v(level) v(sample2)
 let tick_value = 6.25n
-let stop = (5 + 9 * 16) * tick_value
+let stop = (5 + 11 * 16) * tick_value
 tran 0.5n $&stop
 
 * residues read 0.5 ns before sample2 falls in the middle of tick 15, as in stage1_settling
 echo "level residue" > memory.txt
 let residue = v(resp) - v(resn)
-foreach n 2 4 6 8
+foreach n 4 6 8 10
   let start = (5 + 16 * $n) * tick_value
   let stage2_samples = start + 15.5 * tick_value
   let search_from = start + 12 * tick_value

@@ -15,6 +15,9 @@ LEVEL_TOLERANCE_V = 1e-3
 # phase is not final
 REFERENCE_DRIFT_MV = 0.12
 MEMORY_CONVERSIONS = 4
+# levels of each memory deck in reading order: stage2_memory holds one level throughout, and
+# converter_memory reads each level after overrange inputs of both signs
+MEMORY_LEVELS = {"stage2_memory": [0.295] * 4, "converter_memory": [0.295, 0.295, -0.295, -0.295]}
 
 
 def range_levels(margin):
@@ -108,8 +111,9 @@ def main(kind, margin=RANGE_MARGIN_V):
                                 [value * 1e3 for value in slow["residue_highest"]])
         figures = {"error_mv": settling_error([value * 1e3 for value in fast["residue"]], final),
                    "reference_drift_mv": drift}
-    elif kind == "memory":
+    elif kind in MEMORY_LEVELS:
         table = read_table(os.path.join(folder, "memory.txt"), ["level", "residue"])
+        check_levels(table["level"], MEMORY_LEVELS[kind])
         figures = {"memory_mv": memory(table["level"], [value * 1e3 for value in table["residue"]])}
     elif kind == "reference":
         first = read_table(os.path.join(folder, "first.txt"), ["level", "residue"])

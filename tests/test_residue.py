@@ -132,6 +132,46 @@ def test_memory_of_unlike_levels_or_a_short_table_fails():
         memory([0.295, 0.295, -0.295], [128.7, 128.6, -128.6])
 
 
+def memory_folder(tmp_path, levels, residues):
+    rows = [f"{level} {value}" for level, value in zip(levels, residues)]
+    (tmp_path / "memory.txt").write_text("\n".join(["level residue"] + rows) + "\n")
+    return tmp_path
+
+
+def printed_memory(capsys):
+    return float(dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())["memory_mv"])
+
+
+def test_memory_figure_from_each_deck(tmp_path, monkeypatch, capsys):
+    # residues in volts as the decks write them; the second pair differs by 0.9 mV
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    memory_folder(tmp_path, [0.295, 0.295, -0.295, -0.295], [0.12902, 0.12881, -0.12819, -0.12909])
+    residue.main("converter_memory")
+    assert printed_memory(capsys) == pytest.approx(0.9, abs=1e-6)
+    memory_folder(tmp_path, [0.295] * 4, [0.12871, 0.12864, 0.12869, 0.12871])
+    residue.main("stage2_memory")
+    assert printed_memory(capsys) == pytest.approx(0.07, abs=1e-6)
+
+
+def test_memory_of_the_wrong_deck_or_a_garbled_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    memory_folder(tmp_path, [0.295, 0.295, -0.295, -0.295], [0.129, 0.128, -0.128, -0.129])
+    with pytest.raises(MeasurementError, match="conversion 2"):
+        residue.main("stage2_memory")
+    # a failed read repeats the previous conversion, which would give no difference
+    memory_folder(tmp_path, [0.295, 0.295, 0.295, 0.295], [0.129, 0.128, 0.128, 0.128])
+    with pytest.raises(MeasurementError, match="conversion 2"):
+        residue.main("converter_memory")
+    memory_folder(tmp_path, [0.295, 0.295, -0.295, -0.295], [0.129, "nan", -0.128, -0.129])
+    with pytest.raises(MeasurementError, match="residue is nan"):
+        residue.main("converter_memory")
+    (tmp_path / "memory.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        residue.main("converter_memory")
+    with pytest.raises(MeasurementError, match="unknown residue figure memory"):
+        residue.main("memory")
+
+
 def test_reference_change_picks_the_largest_move_either_way():
     # references in mV under test and with amplify twice as long, as a leak before amplify leaves
     first = [288.14, -288.46, 129.30, -129.45]

@@ -18,6 +18,7 @@ T {cross-coupled PMOS restores a full swing} 1300 1590 0 0 0.2 0.2 {}
 T {precharge, all four nodes at vdd within the reset half tick} 1300 1790 0 0 0.2 0.2 {}
 T {inverters buffer the latch nodes, so the output latch state never loads them unequally} 1300 2190 0 0 0.2 0.2 {}
 T {NOR output latch holds the decision through the reset half} 1300 2590 0 0 0.2 0.2 {}
+T {equaliser, on while the preamp is off, 0.75 V at ss_cold: the outputs start every turn-on at one level, so the input pair returns the same gate charge to the top plates whatever the last decision} 200 3590 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=inn}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=preamp_en}
@@ -193,3 +194,8 @@ C {lab_pin.sym} -20 3400 0 0 {name=l129 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 3370 0 1 {name=l130 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 3430 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3400 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 3600 0 0 {name=l133 sig_type=std_logic lab=preamp_en}
+C {lab_pin.sym} 20 3570 0 1 {name=l134 sig_type=std_logic lab=preamp_outp}
+C {lab_pin.sym} 20 3630 0 1 {name=l135 sig_type=std_logic lab=preamp_outn}
+C {lab_pin.sym} 20 3600 0 1 {name=l136 sig_type=std_logic lab=vdd}
