@@ -25,8 +25,12 @@ set booster_tail_w 1.0;        set booster_tail_l 0.13;    set booster_tail_fing
 set booster_pair_w 2.0;        set booster_pair_l 1.0
 set booster_top_w 8.0;         set booster_top_l 0.3
 set booster_mirror_w 2.0;      set booster_mirror_l 0.5
-set inverter_n_w 0.5;  set inverter_p_w 1.0;      set switch_l 0.13
-set switch_n_w 0.3;    set switch_p_w 0.6
+set amplify_inverter_n_w 2.0;  set amplify_inverter_p_w 4.0
+set reset_inverter_n_w 1.0;    set reset_inverter_p_w 2.0;    set switch_l 0.13
+# switch widths, n and p: refresh (R, B), output side (A), CMFB side (C)
+set refresh_n_w 1.2;   set refresh_p_w 2.4
+set output_n_w 3.0;    set output_p_w 6.0
+set cmfb_n_w 0.3;      set cmfb_p_w 6.0
 set short_n_w 1.0;     set short_p_w 2.0
 set cap_w 5.0;         set cap_l 5.0
 
@@ -110,18 +114,18 @@ lassign [tail_row sr $reference_fingers $tail_s_fingers $cmfb_lower] tail_lower_
 lassign [tail_row sq $replica_tail_fingers [expr {$tail_fingers + $cmfb_tail_fingers - $tail_s_fingers}] \
   [expr {$cmfb_tail_fingers - $cmfb_lower}]] tail_upper_columns tail_upper_gates
 
-# switches: {name drain n-gate p-gate source}, each an n and a p device
+# switches: {name drain n-gate p-gate source size}, each an n and a p device
 set switches {
-  S1R c1t reset resetb vcm   S1B c1b reset resetb ibias
-  S1A c1t amplify amplifyb outp   S1C c1b amplify amplifyb cmfb
-  S2R c2t reset resetb vcm   S2B c2b reset resetb ibias
-  S2A c2t amplify amplifyb outn   S2C c2b amplify amplifyb cmfb
+  S1R c1t reset resetb vcm refresh   S1B c1b reset resetb ibias refresh
+  S1A c1t amplify amplifyb outp output   S1C c1b amplify amplifyb cmfb cmfb
+  S2R c2t reset resetb vcm refresh   S2B c2b reset resetb ibias refresh
+  S2A c2t amplify amplifyb outn output   S2C c2b amplify amplifyb cmfb cmfb
 }
 set n_switches {}
 set p_switches {}
-foreach {name drain gate_n gate_p source} $switches {
-  lappend n_switches [list ${name}n nmos $switch_n_w $switch_l [list $source $drain] [list $gate_n]]
-  lappend p_switches [list ${name}p pmos $switch_p_w $switch_l [list $source $drain] [list $gate_p]]
+foreach {name drain gate_n gate_p source size} $switches {
+  lappend n_switches [list ${name}n nmos [set ${size}_n_w] $switch_l [list $source $drain] [list $gate_n]]
+  lappend p_switches [list ${name}p pmos [set ${size}_p_w] $switch_l [list $source $drain] [list $gate_p]]
 }
 
 # rows, bottom up: {kind {device ...}}; kind p_isolated gives each device its own well on its source
@@ -176,12 +180,12 @@ set rows [list \
   [list p [list \
     [list MPL1_MPL2_upper pmos $load_w $load_l [centroid_columns ya yb vdd [expr {$load_fingers / 2}]] [list vbp]] ]] \
   [list n [concat [list \
-    [list MIRN nmos $inverter_n_w $switch_l {vss resetb} {reset}] \
-    [list MIAN nmos $inverter_n_w $switch_l {vss amplifyb} {amplify}] \
+    [list MIRN nmos $reset_inverter_n_w $switch_l {vss resetb} {reset}] \
+    [list MIAN nmos $amplify_inverter_n_w $switch_l {vss amplifyb} {amplify}] \
     [list SSHn nmos $short_n_w $switch_l {outp outn} {reset}] ] $n_switches]] \
   [list p [concat [list \
-    [list MIRP pmos $inverter_p_w $switch_l {vdd resetb} {reset}] \
-    [list MIAP pmos $inverter_p_w $switch_l {vdd amplifyb} {amplify}] \
+    [list MIRP pmos $reset_inverter_p_w $switch_l {vdd resetb} {reset}] \
+    [list MIAP pmos $amplify_inverter_p_w $switch_l {vdd amplifyb} {amplify}] \
     [list SSHp pmos $short_p_w $switch_l {outp outn} {resetb}] ] $p_switches]] ]
 
 # spine order, left to right; "|" leaves a wider gap

@@ -45,9 +45,9 @@ T {sense cap 38 fF against about 40 fF of CMFB gate} 4290 -20 0 0 0.15 0.15 {}
 T {sense cap 38 fF} 4290 180 0 0 0.15 0.15 {}
 T {refresh cap 38 fF, halves the common-mode error each conversion} 4290 380 0 0 0.15 0.15 {}
 T {refresh cap 38 fF} 4290 580 0 0 0.15 0.15 {}
-T {reset complement} 4290 780 0 0 0.15 0.15 {}
-T {amplify complement} 4290 1180 0 0 0.15 0.15 {}
-T {small switches for little charge injection; 30 kohm at ss_cold still settles 38 fF within a tick} 4990 -20 0 0 0.15 0.15 {}
+T {reset complement, drives 10 um of switch gates} 4290 780 0 0 0.15 0.15 {}
+T {amplify complement, drives 24 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
+T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Amplify side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there; CMFB side (S1C, S2C) a 6 um PMOS, 20 kohm at the CMFB level, with a 0.3 um NMOS, since a wide NMOS at vdd leaks gate current into the floating CMFB node at ff_hot; refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. The refresh capacitors follow the outputs within about 3 ns in amplify at ss_cold, against 15 to 30 ns for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5A} 2890 780 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5B} 3590 780 0 0 0.15 0.15 {}
@@ -272,52 +272,52 @@ C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=CS2 model=cap_cmim w=5u l=5u m=1 s
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {devices/lab_pin.sym} 4200 570 0 1 {name=l163 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 4200 630 0 1 {name=l164 sig_type=std_logic lab=c2t}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MIRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MIRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 800 0 0 {name=l165 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4220 770 0 1 {name=l166 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 4220 830 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 800 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=MIRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=MIRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1000 0 0 {name=l169 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4220 970 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 1030 0 1 {name=l171 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 4220 1000 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1200 0 0 {name=MIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1200 0 0 {name=MIAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1200 0 0 {name=l173 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4220 1170 0 1 {name=l174 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4220 1230 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 1200 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1400 0 0 {name=MIAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1400 0 0 {name=MIAP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1400 0 0 {name=l177 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4220 1370 0 1 {name=l178 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 1430 0 1 {name=l179 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4220 1400 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=S1Rn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=S1Rn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l181 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4920 -30 0 1 {name=l182 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 30 0 1 {name=l183 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 4920 0 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 200 0 0 {name=S1Rp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 200 0 0 {name=S1Rp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 200 0 0 {name=l185 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 4920 170 0 1 {name=l186 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 4920 230 0 1 {name=l187 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 200 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 400 0 0 {name=S1Bn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 400 0 0 {name=S1Bn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 400 0 0 {name=l189 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4920 370 0 1 {name=l190 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 430 0 1 {name=l191 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 4920 400 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 600 0 0 {name=S1Bp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 600 0 0 {name=S1Bp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 600 0 0 {name=l193 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 4920 570 0 1 {name=l194 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 4920 630 0 1 {name=l195 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 600 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 800 0 0 {name=S1An l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 800 0 0 {name=S1An l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 800 0 0 {name=l197 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4920 770 0 1 {name=l198 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 830 0 1 {name=l199 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4920 800 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1000 0 0 {name=S1Ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1000 0 0 {name=S1Ap l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 1000 0 0 {name=l201 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4920 970 0 1 {name=l202 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4920 1030 0 1 {name=l203 sig_type=std_logic lab=c1t}
@@ -327,37 +327,37 @@ C {devices/lab_pin.sym} 4880 1200 0 0 {name=l205 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4920 1170 0 1 {name=l206 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 1230 0 1 {name=l207 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 4920 1200 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1400 0 0 {name=S1Cp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1400 0 0 {name=S1Cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 1400 0 0 {name=l209 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4920 1370 0 1 {name=l210 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 4920 1430 0 1 {name=l211 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 1400 0 1 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=S2Rn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=S2Rn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=l213 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 5620 -30 0 1 {name=l214 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 30 0 1 {name=l215 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 5620 0 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=S2Rp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=S2Rp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l217 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l218 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l219 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=S2Bn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=S2Bn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l221 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 5620 370 0 1 {name=l222 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 430 0 1 {name=l223 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 5620 400 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 600 0 0 {name=S2Bp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 600 0 0 {name=S2Bp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l225 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l226 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l227 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 800 0 0 {name=S2An l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 800 0 0 {name=S2An l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 800 0 0 {name=l229 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 5620 770 0 1 {name=l230 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 830 0 1 {name=l231 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 5620 800 0 1 {name=l232 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1000 0 0 {name=S2Ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1000 0 0 {name=S2Ap l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 1000 0 0 {name=l233 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 5620 970 0 1 {name=l234 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 5620 1030 0 1 {name=l235 sig_type=std_logic lab=c2t}
@@ -367,7 +367,7 @@ C {devices/lab_pin.sym} 5580 1200 0 0 {name=l237 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 5620 1170 0 1 {name=l238 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 1230 0 1 {name=l239 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 5620 1200 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1400 0 0 {name=S2Cp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1400 0 0 {name=S2Cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 1400 0 0 {name=l241 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 5620 1370 0 1 {name=l242 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 5620 1430 0 1 {name=l243 sig_type=std_logic lab=c2b}
