@@ -30,7 +30,7 @@ set reset_inverter_n_w 1.0;    set reset_inverter_p_w 2.0;    set switch_l 0.13
 # switch widths, n and p: refresh (R, B), output side (A), CMFB side (C)
 set refresh_n_w 1.2;   set refresh_p_w 2.4
 set output_n_w 3.0;    set output_p_w 6.0
-set cmfb_n_w 0.3;      set cmfb_p_w 6.0
+set cmfb_n_w 1.0;      set cmfb_p_w 4.0
 set short_n_w 1.0;     set short_p_w 2.0
 set cap_w 5.0;         set cap_l 5.0
 

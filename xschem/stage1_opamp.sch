@@ -46,8 +46,8 @@ T {sense cap 38 fF} 4290 180 0 0 0.15 0.15 {}
 T {refresh cap 38 fF, halves the common-mode error each conversion} 4290 380 0 0 0.15 0.15 {}
 T {refresh cap 38 fF} 4290 580 0 0 0.15 0.15 {}
 T {reset complement, drives 10 um of switch gates} 4290 780 0 0 0.15 0.15 {}
-T {amplify complement, drives 24 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
-T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Amplify side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there; CMFB side (S1C, S2C) a 6 um PMOS, 20 kohm at the CMFB level, with a 0.3 um NMOS, since a wide NMOS at vdd leaks gate current into the floating CMFB node at ff_hot; refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. The refresh capacitors follow the outputs within about 3 ns in amplify at ss_cold, against 15 to 30 ns for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
+T {amplify complement, drives 20 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
+T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Output side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there. CMFB side (S1C, S2C) 1/4 um, about 25 kohm at the CMFB level: a wider NMOS at vdd leaks gate current into the floating CMFB node at ff_hot, and the 3 um of net PMOS overlap sets the output common mode in amplify near vcm at ss_cold (583 mV with equal widths, 625 mV with 0.3/6 um). Refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. The refresh capacitors follow the outputs within about 3 ns in amplify at ss_cold, against 15 to 30 ns for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5A} 2890 780 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5B} 3590 780 0 0 0.15 0.15 {}
@@ -322,12 +322,12 @@ C {devices/lab_pin.sym} 4880 1000 0 0 {name=l201 sig_type=std_logic lab=amplifyb
 C {devices/lab_pin.sym} 4920 970 0 1 {name=l202 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4920 1030 0 1 {name=l203 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 1000 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1200 0 0 {name=S1Cn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1200 0 0 {name=S1Cn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 1200 0 0 {name=l205 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4920 1170 0 1 {name=l206 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 1230 0 1 {name=l207 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 4920 1200 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1400 0 0 {name=S1Cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1400 0 0 {name=S1Cp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4880 1400 0 0 {name=l209 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4920 1370 0 1 {name=l210 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 4920 1430 0 1 {name=l211 sig_type=std_logic lab=c1b}
@@ -362,12 +362,12 @@ C {devices/lab_pin.sym} 5580 1000 0 0 {name=l233 sig_type=std_logic lab=amplifyb
 C {devices/lab_pin.sym} 5620 970 0 1 {name=l234 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 5620 1030 0 1 {name=l235 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 1000 0 1 {name=l236 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=S2Cn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=S2Cn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 1200 0 0 {name=l237 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 5620 1170 0 1 {name=l238 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 1230 0 1 {name=l239 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 5620 1200 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1400 0 0 {name=S2Cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1400 0 0 {name=S2Cp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 1400 0 0 {name=l241 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 5620 1370 0 1 {name=l242 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 5620 1430 0 1 {name=l243 sig_type=std_logic lab=c2b}
