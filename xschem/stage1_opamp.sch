@@ -47,7 +47,7 @@ T {refresh cap 38 fF, halves the common-mode error each conversion} 4290 380 0 0
 T {refresh cap 38 fF} 4290 580 0 0 0.15 0.15 {}
 T {reset complement, drives 10 um of switch gates} 4290 780 0 0 0.15 0.15 {}
 T {amplify complement, drives 20 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
-T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Output side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there. CMFB side (S1C, S2C) 1/4 um, about 25 kohm at the CMFB level: a wider NMOS at vdd leaks gate current into the floating CMFB node at ff_hot, and the 3 um of net PMOS overlap sets the output common mode in amplify near vcm at ss_cold (583 mV with equal widths, 625 mV with 0.3/6 um). Refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. The refresh capacitors follow the outputs within about 3 ns in amplify at ss_cold, against 15 to 30 ns for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
+T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Output side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there. CMFB side (S1C, S2C) 1/4 um, about 25 kohm at the CMFB level: a wider NMOS at vdd leaks gate current into the floating CMFB node at ff_hot, and the 3 um of net PMOS overlap puts the output common mode in amplify near vcm (about 580 mV with equal widths, 625 mV with 0.3/6 um, at ss_cold). Refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. In amplify at ss_cold the refresh capacitors follow the outputs with about 3 ns on the output side and 5.5 ns on the CMFB side, and are within 0.1 mV when stage 2 samples, against 3 and 29 mV for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5A} 2890 780 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5B} 3590 780 0 0 0.15 0.15 {}
