@@ -26,7 +26,7 @@ set booster_pair_w 2.0;        set booster_pair_l 1.0
 set booster_top_w 8.0;         set booster_top_l 0.3
 set booster_mirror_w 2.0;      set booster_mirror_l 0.5
 set amplify_inverter_n_w 2.0;  set amplify_inverter_p_w 4.0
-set reset_inverter_n_w 1.0;    set reset_inverter_p_w 2.0;    set switch_l 0.13
+set reset_inverter_n_w 0.5;    set reset_inverter_p_w 1.0;    set switch_l 0.13
 # switch widths, n and p: refresh (R, B), output side (A), CMFB side (C)
 set refresh_n_w 1.2;   set refresh_p_w 2.4
 set output_n_w 3.0;    set output_p_w 6.0
@@ -116,9 +116,9 @@ lassign [tail_row sq $replica_tail_fingers [expr {$tail_fingers + $cmfb_tail_fin
 
 # switches: {name drain n-gate p-gate source size}, each an n and a p device
 set switches {
-  S1R c1t reset resetb vcm refresh   S1B c1b reset resetb ibias refresh
+  S1R c1t amplifyb amplify vcm refresh   S1B c1b amplifyb amplify ibias refresh
   S1A c1t amplify amplifyb outp output   S1C c1b amplify amplifyb cmfb cmfb
-  S2R c2t reset resetb vcm refresh   S2B c2b reset resetb ibias refresh
+  S2R c2t amplifyb amplify vcm refresh   S2B c2b amplifyb amplify ibias refresh
   S2A c2t amplify amplifyb outn output   S2C c2b amplify amplifyb cmfb cmfb
 }
 set n_switches {}

@@ -45,9 +45,9 @@ T {sense cap 38 fF against about 40 fF of CMFB gate} 4290 -20 0 0 0.15 0.15 {}
 T {sense cap 38 fF} 4290 180 0 0 0.15 0.15 {}
 T {refresh cap 38 fF, halves the common-mode error each conversion} 4290 380 0 0 0.15 0.15 {}
 T {refresh cap 38 fF} 4290 580 0 0 0.15 0.15 {}
-T {reset complement, drives 10 um of switch gates} 4290 780 0 0 0.15 0.15 {}
-T {amplify complement, drives 20 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
-T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Output side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there. CMFB side (S1C, S2C) 1/4 um, about 25 kohm at the CMFB level: a wider NMOS at vdd leaks gate current into the floating CMFB node at ff_hot, and the 3 um of net PMOS overlap puts the output common mode in amplify near vcm (about 580 mV with equal widths, 625 mV with 0.3/6 um, at ss_cold). Refresh (S1R to S2B) 1.2/2.4 um, settled long before reset ends. In amplify at ss_cold the refresh capacitors follow the outputs with about 3 ns on the output side and 5.5 ns on the CMFB side, and are within 0.1 mV when stage 2 samples, against 3 and 29 mV for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
+T {reset complement, drives the output short} 4290 780 0 0 0.15 0.15 {}
+T {amplify complement, drives 25 um of switch gates} 4290 1180 0 0 0.15 0.15 {}
+T {Near 0.6 V both devices of a switch sit near threshold at ss_cold. Output side (S1A, S2A) 3/6 um, 8.5 kohm at vcm there. CMFB side (S1C, S2C) 1/4 um, about 25 kohm at the CMFB level: a wider NMOS at vdd leaks gate current into the floating CMFB node at ff_hot, and the 3 um of net PMOS overlap puts the output common mode in amplify near vcm (about 580 mV with equal widths, 625 mV with 0.3/6 um, at ss_cold). Refresh (S1R to S2B) 1.2/2.4 um, closed whenever amplify is low, so that the refresh capacitors have a defined level at the operating point, where the logic holds reset and amplify low; settled long before amplify. In amplify at ss_cold the refresh capacitors follow the outputs with about 3 ns on the output side and 5.5 ns on the CMFB side, and are within 0.1 mV when stage 2 samples, against 3 and 29 mV for 0.3/0.6 um.} 4990 -20 0 0 0.15 0.15 {}
 T {outputs shorted in reset so the pair never runs into a rail} 5690 1580 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5A} 2890 780 0 0 0.15 0.15 {}
 T {reference self-cascode top, as MO5B} 3590 780 0 0 0.15 0.15 {}
@@ -272,12 +272,12 @@ C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=CS2 model=cap_cmim w=5u l=5u m=1 s
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {devices/lab_pin.sym} 4200 570 0 1 {name=l163 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 4200 630 0 1 {name=l164 sig_type=std_logic lab=c2t}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MIRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MIRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 800 0 0 {name=l165 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4220 770 0 1 {name=l166 sig_type=std_logic lab=resetb}
 C {devices/lab_pin.sym} 4220 830 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 800 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=MIRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=MIRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1000 0 0 {name=l169 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4220 970 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 1030 0 1 {name=l171 sig_type=std_logic lab=resetb}
@@ -293,22 +293,22 @@ C {devices/lab_pin.sym} 4220 1370 0 1 {name=l178 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 1430 0 1 {name=l179 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4220 1400 0 1 {name=l180 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=S1Rn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4880 0 0 0 {name=l181 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 4880 0 0 0 {name=l181 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4920 -30 0 1 {name=l182 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 30 0 1 {name=l183 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 4920 0 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 200 0 0 {name=S1Rp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4880 200 0 0 {name=l185 sig_type=std_logic lab=resetb}
+C {devices/lab_pin.sym} 4880 200 0 0 {name=l185 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4920 170 0 1 {name=l186 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 4920 230 0 1 {name=l187 sig_type=std_logic lab=c1t}
 C {devices/lab_pin.sym} 4920 200 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 400 0 0 {name=S1Bn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4880 400 0 0 {name=l189 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 4880 400 0 0 {name=l189 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 4920 370 0 1 {name=l190 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 430 0 1 {name=l191 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 4920 400 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 600 0 0 {name=S1Bp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4880 600 0 0 {name=l193 sig_type=std_logic lab=resetb}
+C {devices/lab_pin.sym} 4880 600 0 0 {name=l193 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 4920 570 0 1 {name=l194 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 4920 630 0 1 {name=l195 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 600 0 1 {name=l196 sig_type=std_logic lab=vdd}
@@ -333,22 +333,22 @@ C {devices/lab_pin.sym} 4920 1370 0 1 {name=l210 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 4920 1430 0 1 {name=l211 sig_type=std_logic lab=c1b}
 C {devices/lab_pin.sym} 4920 1400 0 1 {name=l212 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=S2Rn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 5580 0 0 0 {name=l213 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 5580 0 0 0 {name=l213 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 5620 -30 0 1 {name=l214 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 30 0 1 {name=l215 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 5620 0 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=S2Rp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 5580 200 0 0 {name=l217 sig_type=std_logic lab=resetb}
+C {devices/lab_pin.sym} 5580 200 0 0 {name=l217 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l218 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l219 sig_type=std_logic lab=c2t}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=S2Bn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 5580 400 0 0 {name=l221 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 5580 400 0 0 {name=l221 sig_type=std_logic lab=amplifyb}
 C {devices/lab_pin.sym} 5620 370 0 1 {name=l222 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 430 0 1 {name=l223 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 5620 400 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 600 0 0 {name=S2Bp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 5580 600 0 0 {name=l225 sig_type=std_logic lab=resetb}
+C {devices/lab_pin.sym} 5580 600 0 0 {name=l225 sig_type=std_logic lab=amplify}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l226 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l227 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l228 sig_type=std_logic lab=vdd}
