@@ -98,6 +98,10 @@ vhold_cs1 xopamp.c1t hold_cs1 dc 0.1
 shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch
 vhold_cs2 xopamp.c2t hold_cs2 dc 0.1
 shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch
+* The amplify switches' bootstrap capacitor holds no charge at an operating point. Its hold
+* starts closed, since a switch enters an operating point after a transient in its last state.
+vhold_boost xdac.amp_boost hold_boost dc {0.85 * vdd}
+shold_boost hold_boost xdac.amp_base release 0 hold_switch on
 
 * reltol 1e-3 and trapezoidal integration move the step residues by less than 5 uV against
 * reltol 1e-4 and gear at tt, and take 40% less time
@@ -115,6 +119,7 @@ alter vhold_cs2 dc = $&refresh
 
 * residue steps in conversions 1 to 4 after a warm-up conversion, ending at tick 14 of conversion 5
 save v(outp) v(outn) v(sump) v(sumn) v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
+save v(xdac.amp_boost) v(xdac.amp_base)
 let stop = (4 + 5 * 16 + 14) * tick_value
 let step = tick_value / 20
 tran $&step $&stop
@@ -145,12 +150,14 @@ let held_cc1 = v(outp)[last] - v(xopamp.cmfb)[last]
 let held_cc2 = v(outn)[last] - v(xopamp.cmfb)[last]
 let held_cs1 = v(xopamp.c1t)[last] - v(xopamp.c1b)[last]
 let held_cs2 = v(xopamp.c2t)[last] - v(xopamp.c2b)[last]
+let held_boost = v(xdac.amp_boost)[last] - v(xdac.amp_base)[last]
 alter vhold_fp dc = $&held_fp
 alter vhold_fn dc = $&held_fn
 alter vhold_cc1 dc = $&held_cc1
 alter vhold_cc2 dc = $&held_cc2
 alter vhold_cs1 dc = $&held_cs1
 alter vhold_cs2 dc = $&held_cs2
+alter vhold_boost dc = $&held_boost
 save all
 op
 let cm_op = (v(outp) + v(outn)) / 2

@@ -89,6 +89,9 @@ vhold_cs1 xopamp.c1t hold_cs1 dc 0.1
 shold_cs1 hold_cs1 xopamp.c1b release 0 hold_switch on
 vhold_cs2 xopamp.c2t hold_cs2 dc 0.1
 shold_cs2 hold_cs2 xopamp.c2b release 0 hold_switch on
+* the amplify switches' bootstrap capacitor, which holds no charge at an operating point
+vhold_boost xdac.amp_boost hold_boost dc {0.85 * vdd}
+shold_boost hold_boost xdac.amp_base release 0 hold_switch on
 
 * common-mode loop by Blackman's formula at the CMFB node: holding the tail node at AC ground
 * opens the loop, since the controlled tail's current then no longer reaches the outputs
@@ -111,6 +114,7 @@ let stop = (4 + 16 + 14) * tick_value
 let step = tick_value / 100
 save v(outp) v(outn) v(sump) v(sumn) v(gate_p) v(gate_n) i(vbreak_n) i(vbreak_p)
 save v(xopamp.gna) v(xopamp.gnb) v(xopamp.cmfb) v(xopamp.c1t) v(xopamp.c1b) v(xopamp.c2t) v(xopamp.c2b)
+save v(xdac.amp_boost) v(xdac.amp_base)
 tran $&step $&stop
 let last = length(time) - 1
 let cm_transient = (v(outp)[last] + v(outn)[last]) / 2
@@ -121,6 +125,7 @@ let held_cc1 = v(outp)[last] - v(xopamp.cmfb)[last]
 let held_cc2 = v(outn)[last] - v(xopamp.cmfb)[last]
 let held_cs1 = v(xopamp.c1t)[last] - v(xopamp.c1b)[last]
 let held_cs2 = v(xopamp.c2t)[last] - v(xopamp.c2b)[last]
+let held_boost = v(xdac.amp_boost)[last] - v(xdac.amp_base)[last]
 
 * close both loops at DC with what the transient left on the capacitors
 alter vhold_fp dc = $&held_fp
@@ -129,12 +134,14 @@ alter vhold_cc1 dc = $&held_cc1
 alter vhold_cc2 dc = $&held_cc2
 alter vhold_cs1 dc = $&held_cs1
 alter vhold_cs2 dc = $&held_cs2
+alter vhold_boost dc = $&held_boost
 set held_fp_value = "$&held_fp"
 set held_fn_value = "$&held_fn"
 set held_cc1_value = "$&held_cc1"
 set held_cc2_value = "$&held_cc2"
 set held_cs1_value = "$&held_cs1"
 set held_cs2_value = "$&held_cs2"
+set held_boost_value = "$&held_boost"
 op
 let cm_op = (v(outp) + v(outn)) / 2
 let cm_difference = abs(cm_op - $cm_transient)
@@ -233,6 +240,7 @@ alter vhold_cc1 dc = $held_cc1_value
 alter vhold_cc2 dc = $held_cc2_value
 alter vhold_cs1 dc = $held_cs1_value
 alter vhold_cs2 dc = $held_cs2_value
+alter vhold_boost dc = $held_boost_value
 let stop = 20 * $fast_tick
 let step = $fast_tick / 50
 tran $&step $&stop
@@ -251,6 +259,7 @@ alter vhold_cc1 dc = $held_cc1_value
 alter vhold_cc2 dc = $held_cc2_value
 alter vhold_cs1 dc = $held_cs1_value
 alter vhold_cs2 dc = $held_cs2_value
+alter vhold_boost dc = $held_boost_value
 let stop = 20 * $slow_tick
 let step = $slow_tick / 50
 tran $&step $&stop

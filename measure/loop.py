@@ -6,9 +6,11 @@ from measure.table import MeasurementError, read_table
 
 # A one-pole loop falls 6.02 dB an octave, so it stays within 3 dB of unity over 0.997 octave; a
 # loop that stays there longer has a second crossing nearby or a zero near its crossover, and its
-# crossover and phase margin describe no single loop.
+# crossover and phase margin describe no single loop. The limit is 1.5 octaves, an average fall
+# of 4 dB an octave through the band, because a limit of one octave fails a one-pole loop on
+# rounding and every real loop with a zero however far above its crossover.
 UNITY_BAND_DB = 3.0
-UNITY_BAND_OCTAVES = 1.0
+UNITY_BAND_OCTAVES = 1.5
 
 
 def _check_sweep(frequency, *columns):

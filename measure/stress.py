@@ -10,9 +10,9 @@ GROUND = {"0", "gnd"}
 # beyond the rails into the nodes they pass, while a boosted node holds its voltage for a phase.
 HELD_S = 100e-12
 GRID_S = 5e-12
-# A node that holds no further than this below vss, or above vdd, is taken at that rail. Coupling
-# and leakage hold nodes a few mV beyond the rails, which at ff_hot, where vdd is the 1.32 V limit
-# itself, no circuit can avoid. A node that holds further beyond a rail counts in full.
+# A node no further than this below vss, or above vdd, is taken at that rail. Coupling and leakage
+# hold nodes a few mV beyond the rails, which at ff_hot, where vdd is the 1.32 V limit itself, no
+# circuit can avoid. A node further beyond a rail counts in full.
 RAIL_MARGIN_V = 0.02
 # wire loads of the schematic, not devices: they leave the block when it is drawn
 NOT_DEVICES = {"cparasitic"}
@@ -121,12 +121,12 @@ def held_maximum(time, difference, held):
 
 
 def at_rails(time, trace, supply, held=HELD_S, margin=RAIL_MARGIN_V):
-    """The trace clipped to vss, and to vdd, where it holds no further than `margin` beyond it."""
-    if held_maximum(time, numpy.maximum(-trace, 0.0), held) <= margin:
-        trace = numpy.maximum(trace, 0.0)
-    if held_maximum(time, numpy.maximum(trace - supply, 0.0), held) <= margin:
-        trace = numpy.minimum(trace, supply)
-    return trace
+    """The trace taken at vss, and at vdd, wherever it lies no further than `margin` beyond it.
+
+    The clip is point by point, so a boosted node that sits a leakage offset above vdd between its
+    boosted phases is taken at vdd there, and its boosted phases count in full."""
+    trace = numpy.where((trace < 0.0) & (trace >= -margin), 0.0, trace)
+    return numpy.where((trace > supply) & (trace <= supply + margin), supply, trace)
 
 
 def worst_stress(table, devices, placed, held=HELD_S, margin=RAIL_MARGIN_V):

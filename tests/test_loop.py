@@ -49,6 +49,15 @@ def test_two_pole_loop_margin():
     assert figures["unity_band_octaves"] < 1
 
 
+def test_loop_with_a_far_zero_passes_and_a_nearer_one_fails():
+    # a zero in the feedback factor twice above the one-pole crossover widens the band to 1.39
+    # octaves, one at the crossover itself to more than 1.5
+    mild = loop_figures(*sweep(lambda s: 1000 * (1 + s / 100e6) / ((1 + s / 50e3) * (1 + s / 2e9))))
+    assert mild["unity_band_octaves"] == pytest.approx(1.395, abs=0.01)
+    with pytest.raises(MeasurementError, match="more than 1.5"):
+        loop_figures(*sweep(lambda s: 1000 * (1 + s / 50e6) / ((1 + s / 50e3) * (1 + s / 2e9))))
+
+
 def flat_loop(zero, pole):
     # a zero in the feedback factor, a faster pole after it: the loop flattens between them
     return lambda s: 1000 * (1 + s / zero) / ((1 + s / 50e3) * (1 + s / pole))

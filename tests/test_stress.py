@@ -94,6 +94,20 @@ def test_boosted_node_counts_above_vdd_while_taken_at_vss_below_it():
     assert worst_stress(table, devices, where)[0] == pytest.approx(1.2)
 
 
+def test_boosted_node_near_vdd_between_its_phases_is_taken_at_vdd():
+    _, devices, where = placed()
+    # boost 0.1 mV above vdd over base 0.05 mV below vss at points 2 and 3, as a bootstrap
+    # capacitor charged to vdd, and 0.5 V above vdd at points 4 and 5
+    table = flat_table({"v(xinputp.boost)": 1.2001, "v(xinputp.base)": -0.00005})
+    table["v(xinputp.boost)"][4] = table["v(xinputp.boost)"][5] = 1.7
+    table["v(xinputp.base)"][4] = table["v(xinputp.base)"][5] = 0.6
+    assert worst_stress(table, devices, where)[0] == pytest.approx(1.2)
+    assert worst_stress(table, devices, where, margin=0)[0] == pytest.approx(1.20015)
+    # 30 mV beyond vdd between the phases counts in full
+    table["v(xinputp.boost)"][2] = table["v(xinputp.boost)"][3] = 1.23
+    assert worst_stress(table, devices, where)[0] == pytest.approx(1.23, abs=1e-4)
+
+
 def test_included_netlist_is_read(tmp_path):
     ports, devices = subcircuit(netlist_text(CASES / "stress_include.spice"), "input_switch")
     assert ports == placed()[0] and len(devices) == 4
