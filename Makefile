@@ -2,7 +2,7 @@ CELLS := input_switch stage1_dac stage1_comparator stage1_opamp stage2_dac stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist cosim layout merged symbols test ramp loop-plot opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings model-plots power-split sine rtl-test-beside comparator-delay converter-start
+.PHONY: all setup netlist cosim layout merged symbols test ramp loop-plot opamp-schematic clean offsets speed-toggle fourth-decision comparator-in-stage crossings model-plots power-split sine rtl-test-beside comparator-delay converter-start memory settling-reference
 
 all: netlist cosim
 
@@ -74,8 +74,20 @@ comparator-delay: setup netlist layout
 converter-start: setup netlist cosim layout merged
 	signoff sim records/records.toml converter_start --corner tt,ss_cold,ff_hot -j $(RECORD_CORES)
 
-crossings: setup netlist layout
-	signoff sim records/crossings.toml opamp_loop opamp_alone comparator_offset stage2_offset bias_startup -j $(RECORD_CORES)
+crossings: setup netlist cosim layout merged
+	signoff sim records/crossings.toml opamp_loop opamp_alone comparator_offset stage2_offset bias_startup stage1_settling -j $(RECORD_CORES)
+
+# memory of the previous sample: the converter as built at every corner, and the stage-2 array
+# alone at ss_cold
+memory: setup netlist cosim layout merged
+	signoff sim records/records.toml converter_memory --corner ss_cold,tt,ff_hot -j $(RECORD_CORES) --out build/signoff/converter_memory
+	signoff sim records/records.toml stage2_memory -j $(RECORD_CORES)
+
+# stage1_settling's reference against one slowed twice as long, with only amplify slowed, and
+# with every phase slowed as the bench once did
+settling-reference: setup netlist cosim layout merged
+	signoff sim records/records.toml settling_reference -j $(RECORD_CORES) --out build/signoff/settling_reference
+	signoff sim records/records.toml settling_reference --at every=1 -j $(RECORD_CORES) --out build/signoff/settling_reference_every
 
 # a coherent sine through the whole converter at tt and ss_cold, against the model at the same
 # instants with the parameters of a model_sndr run at the same corner
