@@ -8,20 +8,23 @@ The converter is the per-column-group ADC of an image-sensor readout chip in IHP
 Stage 1 samples the input on the bottom plates of a 0.5 pF-per-side cap_cmim array through
 bootstrapped switches, resolves four bits with a SAR search on the same array, and then amplifies
 the residue by 4 with a feedback capacitor of four units around a gain-boosted telescopic op-amp
-with switched-capacitor common-mode feedback. The half gain keeps the feedback factor near 1/7 and
-the op-amp's swing within 150 mV per side. Stage 2 is a 7-bit SAR with a StrongARM latch that
-samples the residue on 128 units and switches 63 of them to the references, so its range is half
-the input range. One bit of redundancy between the stages absorbs stage-1 decision errors up to
-half a stage-1 LSB, and the logic adds the two codes as 64 D1 + D2 - 32, clipped to 0 and 1023.
+with switched-capacitor common-mode feedback. The top plates join the op-amp's inputs through
+NMOS switches whose gates are bootstrapped from vcm, so they stay fast at the low supply. The
+half gain keeps the feedback factor near 1/7 and the op-amp's swing within 150 mV per side.
+Stage 2 is a 7-bit SAR with a StrongARM latch that samples the residue on 128 units and switches
+63 of them to the references, so its range is half the input range. One bit of redundancy between
+the stages absorbs stage-1 decision errors up to half a stage-1 LSB, and the logic adds the two
+codes as 64 D1 + D2 - 32, clipped to 0 and 1023.
 A constant-gm bias generator with start-up feeds the op-amp and the comparator's preamp, and the
 speed pin scales both currents by 4.
 
 Key figures
 -----------
 
-Every figure in this datasheet comes from the CI run of 2026-12-21 at commit 2304774 unless its
+Every figure in this datasheet comes from the CI run of 2026-12-22 at commit f1a48a0 unless its
 section names another run. The model figures are the worst of ten fixed-seed mismatch draws, and
-their noise is an estimate from .noise analyses, since ngspice devices are silent in transient.
+their noise is an estimate from .noise analyses, since ngspice devices are silent in transient,
+except the StrongARM's 0.4 mV, which is assumed and which no run gives.
 
 .. list-table::
    :header-rows: 1
@@ -45,39 +48,39 @@ their noise is an estimate from .noise analyses, since ngspice devices are silen
      -
      -
    * - SNDR, 1 MHz at -0.5 dBFS
-     - 57.01 dB
-     - 56.31 dB (ss_cold)
-     - 57.03 dB
-     - 56.78 dB (ff_hot)
+     - 57.05 dB
+     - 56.74 dB (ff_hot)
+     - 57.10 dB
+     - 56.81 dB (ff_hot)
      - model
    * - ENOB
      - 9.18 bits
-     - 9.06 bits
-     - 9.18 bits
+     - 9.13 bits
+     - 9.19 bits
      - 9.14 bits
      - model
    * - SFDR, 1 MHz
-     - 65.1 dB
-     - 64.8 dB (ff_hot)
+     - 65.0 dB
+     - 65.0 dB (ff_hot)
      -
      -
      - model
    * - DNL
-     - 0.89 LSB
-     - 1.00 LSB (ss_cold)
+     - 0.94 LSB
+     - 0.94 LSB (tt)
      -
      -
      - model
    * - INL
      - 0.71 LSB
-     - 0.91 LSB (ss_cold)
+     - 0.74 LSB (ss_cold)
      -
      -
      - model
    * - supply power, analog blocks
-     - 0.560 mW
+     - 0.564 mW
      -
-     - 0.156 mW
+     - 0.157 mW
      -
      - transistors
    * - supply power, logic
@@ -87,20 +90,20 @@ their noise is an estimate from .noise analyses, since ngspice devices are silen
      -
      - routed logic
    * - supply power, converter
-     - 0.888 mW
+     - 0.891 mW
      -
-     - 0.238 mW
+     - 0.239 mW
      -
      - sum
    * - Walden figure of merit, P / (2^ENOB fs)
      -
-     - 166 fJ/step
+     - 159 fJ/step
      -
      - 169 fJ/step
      - worst SNDR, tt power
    * - Schreier figure of merit, SNDR + 10 log(fs / 2P)
      -
-     - 153.8 dB
+     - 154.2 dB
      -
      - 154.0 dB
      - worst SNDR, tt power
@@ -214,14 +217,22 @@ common-mode feedback capacitors settle. The speed synchroniser resets to the fas
 converter started at 2.5 MS/s converts its first conversion on the fast bias, applies the slow
 mode at the next boundary and gives its first valid code at conversion 17.
 
+While reset_n is low, the drivers of sample1, opamp_reset and sample2 hold them high whatever
+the logic's state, so both arrays' top plates sit at vcm and the op-amp is in its reset from
+power-up on. Every switched-capacitor node but the CMFB node then has a DC path, and a
+chip-level simulation finds the converter's operating point at any input without initial
+conditions. The CMFB node has only capacitors by design; the project's benches start it at its
+settled level of the corner.
+
 At a change of speed the clock is slowed before speed falls, and speed rises before the clock
 speeds up, so the op-amp never runs on the slow bias at the fast clock. The fast bias settles at
 either clock.
 
 The references come from outside through 10 ohm or less each. Inside the IP, vrefp and vrefn
 each carry 3.9 pF of cap_cmim to vss and vcm 2 pF at stage 1, and each of the three 1 pF more at
-stage 2. The converter draws 1.94 uA on average from vrefp at 10 MS/s, -1.85 uA from vrefn and
-0.52 uA from vcm, in charge packets at the switching edges that the local capacitors supply.
+stage 2. In the recorded power-split run at tt the converter draws 1.86 uA on average from vrefp
+at 10 MS/s, -1.90 uA from vrefn and 1.75 uA from vcm, in charge packets at the switching edges
+that the local capacitors supply.
 
 Specification
 -------------
@@ -242,41 +253,41 @@ with estimated wire loads.
      - Status
    * - op-amp DC gain in its loop
      - at least 62 dB
-     - 64.0 dB
+     - 65.6 dB
      - ff_hot, 10 MS/s
      - extracted and schematic
      - met
    * - op-amp phase margin in its loop
      - at least 60 deg
-     - 91.6 deg
-     - ff_hot, 2.5 MS/s
+     - 91.9 deg
+     - tt, 2.5 MS/s
      - extracted
      - met
    * - stage-1 residue settling at the end of amplify, 10 MS/s
      - at most 1.2 mV
-     - 2.06 mV (0.79 mV at ff_hot, 0.09 mV at tt)
+     - 0.288 mV (0.036 mV at ff_hot, 0.031 mV at tt)
      - ss_cold
      - extracted op-amp
-     - missed at ss_cold
+     - met
    * - stage-1 comparator offset sigma, untrimmed
      - at most 10 mV
      - 2.83 mV, 30 samples
      - ss_cold
      - schematic
      - met
-   * - stage-1 residue at 16 levels near the sub-ADC thresholds, every sample
+   * - stage-1 residue at 16 levels 30 mV from the fourth decision's thresholds, every sample
      - inside 300 mV
-     - 56.0 mV, 16 samples
+     - 57.9 mV, 16 samples
      - ss_cold
      - transistors
      - met
-   * - 16-level ramp, distance from the best-fit line, 10 MS/s
+   * - 16-level ramp, levels at code centres, distance from the best-fit line, 10 MS/s
      - at most 1.5 LSB
      - 0.0003 LSB, every code exact
      - every corner
      - transistors
      - met
-   * - 16-level ramp, distance from the best-fit line, 2.5 MS/s
+   * - 16-level ramp, levels at code centres, distance from the best-fit line, 2.5 MS/s
      - at most 1.5 LSB
      - 0.0003 LSB, every code exact
      - tt
@@ -284,47 +295,48 @@ with estimated wire loads.
      - met
    * - SNDR, 1 MHz at 10 MS/s
      - at least 56 dB
-     - 56.31 dB
-     - ss_cold
+     - 56.74 dB
+     - ff_hot
      - model
      - met
    * - supply power, 10 MS/s
      - at most 1.1 mW
-     - 0.888 mW (0.560 analog, 0.327 logic)
+     - 0.891 mW (0.564 analog, 0.327 logic)
      - tt
      - transistors and routed logic
      - met
    * - supply power, 2.5 MS/s
      - at most 0.4 mW
-     - 0.238 mW (0.156 analog, 0.082 logic)
+     - 0.239 mW (0.157 analog, 0.082 logic)
      - tt
      - transistors and routed logic
      - met
    * - model against transistors, stage-1 residue at 16 levels
      - within 1.5 mV
-     - 0.68 mV
+     - 0.46 mV
      - ff_hot
      - model and transistors
      - met
    * - DNL (stretch)
      - within 0.5 LSB
-     - 1.00 LSB
-     - ss_cold
+     - 0.94 LSB
+     - tt
      - model
      - missed
    * - SNDR at 2.5 MS/s (stretch)
      - at least 58 dB
-     - 56.78 dB
+     - 56.81 dB
      - ff_hot
      - model
      - missed
 
-The residue settling row misses at ss_cold after three recorded attempts, and the op-amp's gain at
-the crossing of ff, 85 C and 1.08 V, outside the sign-off corners, is 61.5 dB. Both stand open in
-the sign-off's pending list. The DNL row misses from the mismatch of the 31 fF stage-1 units in
-the worst of the ten draws (0.86 LSB at ff_hot) and, at ss_cold, from a residue about 1% short of
-its span, which leaves missing codes at the stage-1 code edges. The stretch SNDR at 2.5 MS/s
-misses by the same mismatch and noise as at 10 MS/s.
+The op-amp's gain at the crossing of ff, 85 C and 1.08 V, outside the sign-off corners, is
+62.64 dB at 10 MS/s and 65.73 dB at 2.5 MS/s, extracted. The stage-1 residue row holds at its
+16 levels 30 mV from the fourth decision's thresholds, where a right decision leaves about 30 mV.
+At a stage-1 threshold a right decision already leaves 150 mV before offsets, so the figure holds
+for these levels only. The DNL row misses from the mismatch of the 31 fF stage-1 units in the
+worst of the ten draws, 0.84 to 0.94 LSB over the corners. The stretch SNDR at 2.5 MS/s misses by
+the same mismatch and noise as at 10 MS/s.
 
 The logic passes its self-checking bench around the model (0 failures in 1206 conversions over
 both speeds, speed changes and a reset), its reset test in Icarus (no unknown output bit over
@@ -336,7 +348,7 @@ Power
 -----
 
 The analog blocks' split comes from the recorded power-split run at tt, on the same conversions
-as the sign-off's converter_ramp, at commit 4ea0d0d. The logic's power comes from the flow's
+as the sign-off's converter_ramp, at commit f1a48a0. The logic's power comes from the flow's
 power report at typical with the switching of a converter run on the routed netlist.
 
 .. list-table::
@@ -346,22 +358,22 @@ power report at typical with the switching of a converter run on the routed netl
      - 10 MS/s
      - 2.5 MS/s
    * - stage1_opamp, with its CMFB and cascode bias
-     - 310.0 uW
-     - 79.5 uW
+     - 311.2 uW
+     - 79.9 uW
    * - stage1_comparator
-     - 169.2 uW
-     - 45.9 uW
+     - 170.2 uW
+     - 46.1 uW
    * - bias
      - 42.3 uW
      - 21.1 uW
-   * - logic's output buffers (30 sg13g2_buf_4)
-     - 17.0 uW
+   * - logic's output buffers (30 sg13g2_buf_4, 3 sg13g2_nand2b_1)
+     - 17.3 uW
      - 4.3 uW
    * - stage1_dac switch drivers
-     - 8.6 uW
-     - 2.2 uW
+     - 9.7 uW
+     - 2.4 uW
    * - stage2_comparator
-     - 5.7 uW
+     - 5.6 uW
      - 1.4 uW
    * - stage2_dac
      - 4.0 uW
@@ -370,32 +382,29 @@ power report at typical with the switching of a converter run on the routed netl
      - 3.5 uW
      - 0.9 uW
    * - analog blocks
-     - 560.3 uW
-     - 156.2 uW
+     - 563.7 uW
+     - 157.1 uW
    * - logic, routed
      - 327.4 uW
      - 82.0 uW
    * - converter
-     - 887.7 uW
-     - 238.2 uW
+     - 891.1 uW
+     - 239.1 uW
 
-The references deliver 1.5 uW more at 10 MS/s and 0.4 uW at 2.5 MS/s, which is not supply power.
+The references deliver 2.15 uW more at 10 MS/s and 0.52 uW at 2.5 MS/s, which is not supply
+power.
 
 Model and transistors
 ---------------------
 
 The model agrees with the transistors on the stage-1 residue at 16 levels, one in each stage-1
-code with right residues from -135 to +135 mV, within 0.21 mV at tt, 0.39 mV at ss_cold and
-0.68 mV at ff_hot, with no gain or offset fitted.
+code with right residues from -135 to +135 mV, within 0.31 mV at tt, 0.12 mV at ss_cold and
+0.46 mV at ff_hot. The model's settling term is fitted to the amplifier's step runs, so it takes
+the amplifier's offset and gain error from those runs.
 
-A coherent sine of 1.094 MHz through the whole converter on transistors at 10 MS/s (the recorded
-run ``make sine``, 64 conversions, without noise, since the devices are silent in transient)
-gives 61.48 dB at tt and 60.36 dB at ss_cold. The model, fed the same held inputs without noise or
-mismatch, gives 60.99 and 60.21 dB, and its codes differ from the transistors' in 4 and 5 of the
-64 conversions, each by one code. An ideal quantizer gives 61.49 and 62.42 dB for the same inputs:
-at ss_cold the residue falls about 1% short of its span, which both the transistors and the model
-show as a loss of about 2 dB. The model's figures at the top of this datasheet add kT/C, op-amp
-and comparator noise and the mismatch of ten fixed-seed draws to this.
+The recorded runs, section Sine through the converter, compare a coherent sine through the whole
+converter on transistors with the model on the same inputs, on the earlier design, before the
+amplify-path changes.
 
 Area
 ----
@@ -410,8 +419,8 @@ other cells are schematics.
      - Size
      - Area
    * - stage1_opamp, drawn
-     - 42.0 x 176.3 um
-     - 7404 um2
+     - 42.0 x 205.3 um
+     - 8622 um2
    * - bias, drawn
      - 45.8 x 29.9 um
      - 1366 um2

@@ -159,6 +159,109 @@ Switches at vcm too weak at ss_cold
    gates of 2 um a unit in stage 1 and 0.15 um a unit in stage 2, top-plate reset and amplify
    gates of 16 um, and stage-2 reference switches doubled.
 
+Amplify path
+------------
+
+Residue settling at ss_cold
+   Seen: stage1_settling read 9.47 mV at ss_cold in the first landing's CI run, 4.27 mV after the
+   op-amp redesign, and 4.51 mV with the repaired input switch. Three parts were found at ss_cold
+   by splitting the error into a part that grows with the residue and a part that grows with the
+   input step between conversions (mV at the residue for each volt):
+
+   - The stage-2 array's 4 um top-plate resets to vcm, about 13 kohm at ss_cold, put a branch of
+     about 4 ns in series with the 320 fF array on the op-amp's output. Fix: 16 um resets and a
+     16 um transmission gate between the two top plates, driven by sample, with its inverter
+     widened. The residue part fell from -7.95 to -5.3 mV/V.
+   - At the start of tick 3 the preamp's turn-on kicked the stage-1 top plates apart by 0.3 to
+     0.4 mV with the sign of the input step, and the 16 um resets took 2.3 ns to remove it, so
+     about 0.4 mV was left at the sampling instant. The bottom plates followed the input within
+     0.03 mV, so input tracking was not the cause. Fix: a 16 um transmission gate between the
+     stage-1 top plates, driven by sample, and resets of 8 um, which cut the time constant to
+     0.9 ns. The step part fell from -2.14 to -0.11 mV/V. A 24 um short with 16 um resets cut it
+     to -0.13 mV/V but added junction load to the top plates and slowed amplify.
+   - Doubling every main op-amp device brought the schematic's error to 2.62 mV for 0.24 mW more
+     and a slower booster, so it was not taken. 32 um amplify switches stopped at the operating
+     point.
+
+   With both shorts, stage1_settling reads 1.58 mV at ss_cold on the schematic while designing
+   (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
+   with the extracted op-amp in the first CI run of 2026-12-21; the CI run at commit 3e2f296, with
+   the merged op-amp netlist and trapezoidal integration, read 2.06, 0.09 and 0.79 mV. What was
+   left, -5.25 mV/V of residue at ss_cold, was then put down to the op-amp's own settling into its
+   real load. A scratch copy of the extracted stage1_settling deck at ss_cold with the bias
+   resistor 10% and 15% shorter, which in the constant-gm generator should raise every bias
+   current by about 23% and 38%, read 1.68 and 1.51 mV, so more current alone would need about
+   twice the op-amp's power and less room at ff_hot.
+
+   A rerun with the internal nodes saved and one change at a time split the 2.06 mV otherwise:
+   the main closed-loop pole slowed by the amplify switch (tau 8.1 ns in place of 6.0 ns), a load
+   current from the CMFB capacitors that outlasted the read, and memory of the previous sample
+   that the old reference, slowed in every phase, mistook for settling. More op-amp current would
+   have helped only the first. Fix: the bootstrapped amplify switches, the wider CMFB switches
+   with the refresh switches closed whenever amplify is low, the preamp equaliser and a reference
+   slowed in amplify alone, each in its note below. stage1_settling on the extracted op-amp then
+   read 0.288 mV at ss_cold while designing, and reads 0.288 mV at ss_cold, 0.031 mV at tt and
+   0.036 mV at ff_hot in the CI run at commit f1a48a0.
+
+Amplify switches slow at ss_cold
+   Cause: the 16 um transmission gates between the stage-1 top plates and the sum nodes sat near
+   0.6 V with both devices near threshold at ss_cold, 3.25 kohm on about 0.65 pF. They put a zero
+   in the feedback factor near 67 MHz, and the residue approached its final value with 8.1 ns in
+   place of 6.0 ns. A 32 um gate had stopped at the operating point. Fix: a 4 um NMOS a side in
+   an isolated p-well, its gate bootstrapped from vcm to vcm + 0.85 vdd in amplify with the input
+   switch's edge order. It measures 0.25 kohm at ss_cold and puts 5 fF on each sum node in place
+   of 34 fF at tt. With the old CMFB switches, stage1_settling at ss_cold went from 2.06 to
+   1.07 mV.
+
+Bootstrap drawing charge from vcm
+   Cause: the NMOS that lifts the switches' p-well to vcm conducts against the well's pull-down
+   for the first 0.4 ns of amplify, 460 fC from vcm a conversion with 2 um. Fix: 0.5 um, 140 fC
+   at tt. The gate reaches 1 V 0.5 ns later at ss_cold, and stage1_settling moves by 0.02 mV.
+
+CMFB switches too weak at ss_cold
+   Cause: the op-amp's 0.3/0.6 um CMFB switches measured 104 kohm at vcm and 270 kohm at the CMFB
+   level at ss_cold. The refresh capacitors were 11 mV off their level when reset ended and
+   65 mV behind the outputs one tick into amplify, and their charge reached the outputs as a load
+   current that outlasted the read. Fix: 3/6 um on the output side, 1/4 um on the CMFB side and
+   1.2/2.4 um for the refresh switches, which now close whenever amplify is low. With the new
+   amplify switch in both runs, stage1_settling at ss_cold went from 1.07 to 0.59 mV. A run that
+   held the amplify-phase output common mode at the old level read 0.57 mV, so the switches'
+   speed was the whole effect and the common-mode level none of it.
+
+Gate leakage into the CMFB node at ff_hot
+   Cause: 3 um NMOS on the CMFB side, at vdd in amplify, leaked about 50 pA of gate current into
+   the floating CMFB node. opamp_loop's operating point stood 10.4 mV from its transient and the
+   settling reference drifted 0.067 mV. Fix: 1 um NMOS there, 6.9 mV and 0.012 mV.
+
+Refresh capacitors floating at the operating point
+   Cause: with every CMFB switch open at the operating point, converter_ramp at tt and 2.5 MS/s
+   stopped there ("timestep too small") once the new switches were in. Fix: the refresh switches
+   close whenever amplify is low, so the refresh capacitors sit at vcm and the bias level.
+
+Memory of the previous sample
+   Cause: the same input converted after overrange inputs of opposite signs gave residues
+   0.86 mV apart at ss_cold (converter_memory). The stage-2 array was not the cause, as first
+   thought: with its decisions forced it holds 0.08 mV, and stage 1 without stage 2 still showed
+   0.76 mV, so clearing the stage-2 bottom plates before they track was tried and dropped (below).
+   In tick 0 the stage-1 bottom plates return to vcm while the top plates float, which kicks them
+   up to 460 mV apart with the sign of the last code. The off preamp's input pair, its tail
+   floating, then pulls one preamp output down, and at ss_cold the outputs were still 75 mV apart
+   when the preamp turned on at tick 3. Coming together, they kicked the top plates 0.3 to
+   0.4 mV apart through the pair's drain-gate capacitance, and 0.08 mV was left at the sampling
+   instant. Fix: a 1 um PMOS, gated by preamp_en, equalises the preamp outputs while the preamp
+   is off. The top plates of both histories then agree within 0.001 mV at the sampling instant,
+   and converter_memory reads 0.25 mV at ss_cold, unchanged at tt (0.026 mV) and ff_hot
+   (0.065 mV), where the outputs came together anyway. stage1_settling does not see this memory,
+   since its fast and slowed runs carry it alike.
+
+Stage-2 bottom plates cleared before they track
+   Tried: a p-n short of each group's bottom plates while they are off the op-amp, and wider vcm
+   gates, against the 28 and 50 mV that the 32-unit and 65-unit groups carried when track2 rose.
+   A short of 0.2 um a unit cut the array's memory from 0.078 to 0.023 mV but its junctions on the
+   op-amp's load cost 0.17 mV of settling; 0.05 um a unit gave 0.041 and 0.04 mV, and vcm gates
+   twice as wide 0.056 and 0.12 mV. Since the array's memory was already under 0.15 mV, the array
+   is unchanged.
+
 Stage-1 op-amp
 --------------
 
@@ -216,7 +319,33 @@ No NMOS headroom at ff_hot
 Longer boosted cascodes
    Cause: at the crossing of ff, 85 C and 1.08 V with bcs passives, the DC gain is 61.5 dB in
    opamp_alone. Boosted cascodes of L = 0.4 um gave 62.2 dB but raised stage1_settling at ff_hot
-   from 0.17 to 0.73 mV. Fix: reverted to 0.3 um; the crossing is under Crossings below.
+   from 0.17 to 0.73 mV. Fix: reverted to 0.3 um; the crossing is under the next note.
+
+Gain at the crossing of ff, 85 C and 1.08 V
+   Seen: opamp_alone reads 61.5 dB at speed 1 against 62 dB, extracted, and opamp_loop 61.3 dB on
+   the schematic. The operating point splits the output resistance into 0.93 Mohm on the NMOS side
+   and 1.66 Mohm on the PMOS side, against 1.17 and 3.73 Mohm at ff_hot: the low supply leaves the
+   unboosted PMOS cascode 0.27 V (gm/gds falls from 105 to 57), the load 0.22 V, and the booster's
+   output PMOS 0.37 V (booster gain 21.5 in place of 28). Three attempts, on the schematic:
+
+   1. Boosted cascodes of L = 0.4 um: 62.2 dB, but stage1_settling at ff_hot went from 0.17 to
+      0.73 mV and opamp_loop's step error there from 0.86 to 2.0 mV. Reverted.
+   2. A PMOS cascode of L = 0.75 or 1 um alone: 61.3 and 60.9 dB, because its larger Vsg takes
+      room from the load. Reverted.
+   3. PMOS loads of 60 fingers of 10 um in place of 24, PMOS cascodes of 30 fingers, booster
+      self-cascode tops of L = 0.4 um and booster loads of two fingers: 63.6 dB in opamp_loop and
+      63.8 dB in opamp_alone, with every op-amp row met at the three corners, but
+      stage1_settling at ff_hot rose from 0.17 to 0.49 mV and each load grows from 240 to
+      600 um2. Not taken in this round, since the op-amp would have to be redrawn and its
+      extracted settling at ff_hot checked again.
+
+   Fix: PMOS loads of 24 fingers of 20 um (gm/gds 65) and booster tops of L = 0.4 um (25 dB of
+   booster loop gain at the crossing, 29 dB at tt): 62.85 dB at speed 1 and 65.70 dB at speed 0,
+   extracted, while designing, with settling unchanged within 0.05 mV and the booster margin
+   1.4 degrees lower. Booster tops of L = 0.5 um (63.1 dB) doubled opamp_loop's step error at
+   ff_hot, and a two-finger booster mirror (63.2 dB) raised it by a third. With the new CMFB
+   switches, ``signoff/crossing.toml`` reads 62.64 dB at speed 1 and 65.73 dB at speed 0 in the
+   CI run at commit f1a48a0.
 
 Sum-node load twice the plan's
    Seen: an AC run of the stage-1 array, comparator and stage-2 array in the amplify state at tt
@@ -289,6 +418,84 @@ Settling reference not final
    moves more than 0.12 mV over the second half of amplify. It is flat to 0.001 mV from 150 to
    700 ns.
 
+Reference losing charge before amplify
+   Cause: slowing every phase sixteen times also stretched the top plates' float before amplify
+   from 31 to 500 ns, and at ff_hot the off top-plate short leaked enough to take 0.83 mV from the
+   290 mV reference, most of the 0.79 mV that stage1_settling read there. The drift check saw
+   only the second half of amplify. Fix: the clock is slowed only from the middle of tick 8 to the
+   middle of tick 15, so every other phase runs as at speed, and the drift check reads the
+   residue before every clock edge from 100 ns after amplify closes to the read. The reference
+   then moves by 0.025 mV at ff_hot when amplify is slowed 32 times in place of 16
+   (settling_reference).
+
+Stage-2 search tied off in the settling bench
+   Cause: stage1_settling tied the stage-2 SAR inputs to vcm, so the array never carried the
+   reference steps of a real search into the next amplify phase. Fix: the stage-2 comparator is
+   in the bench and the logic runs its search as in the converter.
+
+Clock-edge kicks in the drift check
+   Cause: taking the lowest and highest residue over the whole stretched phase caught the kicks
+   of the clock edges inside it, 0.08 mV at tt against 0.003 mV of real drift. Fix: the residue
+   is read 0.5 ns before each edge.
+
+One warm-up conversion
+   Cause: with one warm-up conversion the first measured conversion of the new settling bench read
+   2.26 mV of error at ss_cold against 1.62 mV with two. Fix: two warm-up conversions.
+
+Vectors lost after a second analysis
+   Cause: vectors first made with let between reset and the second tran did not exist after it,
+   so the first slowed reads found nothing. Fix: the bench makes them before the first analysis.
+
+Start-up in the memory decks
+   Cause: with two warm-up conversions and only the CMFB node set at the start, the op-amp's
+   output common mode at tt was still 17 mV off at the first read, and the first pair of
+   converter_memory read 0.26 mV against 0.02 mV for the second. Fix: the memory decks set the
+   outputs and sum nodes to vcm at the start and run four warm-up conversions; the pairs then
+   agree within 0.01 mV.
+
+Memory bench through an ideal source
+   Cause: the first memory deck passed the comparator's decision to the logic through a
+   behavioural source in both of its modes, an ideal element between the IP's blocks. Fix: two
+   decks, converter_memory with the converter as built and stage2_memory with a bench source
+   of real edges in place of the stage-2 comparator.
+
+Flat loop at ss_cold
+   Cause: the old amplify switch's zero near 67 MHz, with its pole 2.6 times higher, kept the
+   loop within 1.5 dB of unity from 59 to 188 MHz at ss_cold, and opamp_loop read 140.9 degrees at
+   an 89.8 MHz crossover, twice that of tt, from a crossing that was not the loop's. Fix:
+   measure.loop takes the crossover and margin from the loop table and fails the run when the
+   loop crosses unity more than once or stays within 3 dB of unity over more than 1.5 octaves.
+   The old design reads 3.04 octaves there. A limit of one octave, as first set, failed even a
+   one-pole loop on rounding (0.997 octave) and every ss_cold loop with the stage-2 array's
+   switches on the output, 1.03 octaves with an ideal amplify switch; 1.5 octaves asks for a fall
+   of 4 dB an octave on average through the band. The new design reads 1.29 octaves at ss_cold and
+   39.7 MHz, below the 40.8 MHz of tt.
+
+Loop bench without the comparator
+   Cause: the stage-1 comparator, 56 fF a side behind the amplify switches, was left off the top
+   plates, and the crossover at tt read 43.8 MHz against 39.1 MHz with it. Fix: the comparator
+   sits on the top plates, its preamp on as in amplify.
+
+Hold switches open at the operating point
+   Cause: after a transient an ngspice switch enters the next operating point in its last, open
+   state, and opamp_alone on the schematic at ss_cold, speed 0 fell back to a transient operating
+   point with the sum nodes at 0.46 V. Fix: the holds of the loop benches start closed.
+
+Bootstrap capacitor at the loop's operating point
+   Cause: the amplify switches' bootstrap capacitor holds no charge at an operating point, so the
+   AC analyses of opamp_loop and the model's amplifier deck ran with the switches open: opamp_loop
+   read a 291 MHz crossover at ss_cold. Fix: a hold on the capacitor, closed at every operating
+   point and set to its voltage at the end of the transient. In the model's deck the other holds
+   keep their old form, since closing them all stopped its operating point at ss_cold.
+
+Stress of a capacitor charged to vdd
+   Cause: the amplify switches' bootstrap capacitor sits at vdd between amplify phases, and its
+   well node dips 32 mV below vss at the turn-on, so the stress measurement, which took a node
+   at a rail only where it never went further than 20 mV beyond it, read 1.3201 V at ff_hot from
+   0.1 mV of leakage offsets. Fix: the measurement takes a node at the rail point by point
+   wherever it lies within 20 mV beyond it; excursions further out count in full as before. The
+   array then reads 1.32 V at ff_hot.
+
 Stage-2 kick in the settling read
    Cause: the stage-2 sampling edge kicks the op-amp output by 0.7 to 1.2 mV within 0.1 ns, and
    the first version of the drift check failed on that kick alone (0.524 mV). Fix: residues are
@@ -333,6 +540,11 @@ Generated cells with one name for two sizes
    w 8 nf 1 at l 0.3 got the same name, so the second size was drawn into the first cell: 809
    Magic DRC errors and 54 against 33 nmos in LVS. Fix: one generated cell for each size, renamed
    to a name that spells the size.
+
+Latch-up distance in 20 um PMOS rows
+   Cause: with load fingers of 20 um, P+ active lay more than 20 um from an n-well tie at three
+   places (LU.a). Fix: a second tap strip above each PMOS row taller than 10 um, with the well
+   0.6 um past it.
 
 Latch-up spacing
    Cause: a 16 um booster row had N+ active more than 20 um from a substrate tap (LU.b). Fix: a
@@ -512,63 +724,22 @@ Supply current of the kit's transistors
 Open items
 ----------
 
-Residue settling at ss_cold
-   Seen: stage1_settling read 9.47 mV at ss_cold in the first landing's CI run, 4.27 mV after the
-   op-amp redesign, and 4.51 mV with the repaired input switch. Three parts were found at ss_cold
-   by splitting the error into a part that grows with the residue and a part that grows with the
-   input step between conversions (mV at the residue for each volt):
+Converter memory left at ss_cold
+   Seen: converter_memory reads 0.25 mV at ss_cold with the preamp equaliser, against 0.3 mV for
+   its row. About 0.1 mV is the refresh capacitors, which still hold 6 and 19 mV of differential
+   charge on their output and bias sides at the end of reset: a scratch run with their switches
+   four times wider read 0.14 mV. About 0.08 mV is the stage-2 array, which joins the outputs at
+   tick 8 with its last code still set. Not changed further.
 
-   - The stage-2 array's 4 um top-plate resets to vcm, about 13 kohm at ss_cold, put a branch of
-     about 4 ns in series with the 320 fF array on the op-amp's output. Fix: 16 um resets and a
-     16 um transmission gate between the two top plates, driven by sample, with its inverter
-     widened. The residue part fell from -7.95 to -5.3 mV/V.
-   - At the start of tick 3 the preamp's turn-on kicked the stage-1 top plates apart by 0.3 to
-     0.4 mV with the sign of the input step, and the 16 um resets took 2.3 ns to remove it, so
-     about 0.4 mV was left at the sampling instant. The bottom plates followed the input within
-     0.03 mV, so input tracking was not the cause. Fix: a 16 um transmission gate between the
-     stage-1 top plates, driven by sample, and resets of 8 um, which cut the time constant to
-     0.9 ns. The step part fell from -2.14 to -0.11 mV/V. A 24 um short with 16 um resets cut it
-     to -0.13 mV/V but added junction load to the top plates and slowed amplify.
-   - Doubling every main op-amp device brought the schematic's error to 2.62 mV for 0.24 mW more
-     and a slower booster, so it was not taken. 32 um amplify switches stopped at the operating
-     point.
-
-   With both shorts, stage1_settling reads 1.58 mV at ss_cold on the schematic while designing
-   (0.13 mV at tt, 0.73 mV at ff_hot), and 2.03 mV at ss_cold, 0.13 mV at tt and 0.78 mV at ff_hot
-   with the extracted op-amp in the first CI run of 2026-12-21; the CI run at commit 3e2f296, with
-   the merged op-amp netlist and trapezoidal integration, read 2.06, 0.09 and 0.79 mV. What is
-   left, -5.25 mV/V of residue at ss_cold, is the op-amp's own settling into its real load. A
-   scratch copy of the extracted stage1_settling deck at ss_cold with the bias resistor 10% and
-   15% shorter, which in the constant-gm generator should raise every bias current by about 23%
-   and 38%, read 1.68 and 1.51 mV, so more current alone would need
-   about twice the op-amp's power and less room at ff_hot. The row stays pending.
-
-Residue error at ff_hot after the repairs
-   Seen: stage1_settling at ff_hot read 0.17 mV with the redesigned op-amp and the old input switch
-   and reference, and about 0.7 mV after the new input switch and the sixteen-times-slower
-   reference were merged, before the shorts. The fast residue is larger than the reference by
-   1.79 mV for each volt of residue. Overshoot and leakage over the long reference were not told
-   apart yet.
-
-Gain at the crossing of ff, 85 C and 1.08 V
-   Seen: opamp_alone reads 61.5 dB at speed 1 against 62 dB, extracted, and opamp_loop 61.3 dB on
-   the schematic. The operating point splits the output resistance into 0.93 Mohm on the NMOS side
-   and 1.66 Mohm on the PMOS side, against 1.17 and 3.73 Mohm at ff_hot: the low supply leaves the
-   unboosted PMOS cascode 0.27 V (gm/gds falls from 105 to 57), the load 0.22 V, and the booster's
-   output PMOS 0.37 V (booster gain 21.5 in place of 28). Three attempts, on the schematic:
-
-   1. Boosted cascodes of L = 0.4 um: 62.2 dB, but stage1_settling at ff_hot went from 0.17 to
-      0.73 mV and opamp_loop's step error there from 0.86 to 2.0 mV. Reverted.
-   2. A PMOS cascode of L = 0.75 or 1 um alone: 61.3 and 60.9 dB, because its larger Vsg takes
-      room from the load. Reverted.
-   3. PMOS loads of 60 fingers of 10 um in place of 24, PMOS cascodes of 30 fingers, booster
-      self-cascode tops of L = 0.4 um and booster loads of two fingers: 63.6 dB in opamp_loop and
-      63.8 dB in opamp_alone, with every op-amp row met at the three corners, but
-      stage1_settling at ff_hot rose from 0.17 to 0.49 mV and each load grows from 240 to
-      600 um2. Not taken in this round, since the op-amp would have to be redrawn and its
-      extracted settling at ff_hot checked again.
-
-   The case is the row of ``signoff/crossing.toml`` and stands in the pending list.
+Amplify-phase output common mode
+   Seen: the output common mode in amplify is 603 mV at ss_cold, 614 mV at tt and 621 mV at ff_hot
+   in opamp_loop, so it is not centred on vcm at tt and ff_hot, and after the top plates join it
+   settles in 6 to 8 ns, which the common-mode loop sets, whatever the CMFB switches: with ideal
+   switches it took as long. The refresh capacitors themselves settle within a tick. The net
+   PMOS overlap of the CMFB-side switches couples the amplify edge into the CMFB node and sets the
+   level: 580 mV at ss_cold with 1.5/1.5 um, 605 mV with 1/4 um, 625 mV with 0.3/6 um. A run that
+   held the level moved the settling error by 0.02 mV, so the level was left where 1/4 um puts
+   it.
 
 Op-amp input offset over the plan's target
    Seen: ``make offsets`` reads an input offset sigma of 2.58 mV over 200 samples at ss_cold on
@@ -581,9 +752,9 @@ Op-amp input offset over the plan's target
 Step error of the loop bench
    Seen: opamp_loop prints step_error_mv against the same residue at a clock four times slower,
    the reference that stage1_settling gave up (see Settling reference not final). At ff_hot it
-   reads about 1 mV on the schematic and 2.0 mV extracted, where stage1_settling, with its final
-   reference, reads 0.78 mV extracted in the CI run of 2026-12-21. The figure is printed for the
-   crossover's context, and no row or goal holds it.
+   reads 1.98 mV extracted with the comparator on the top plates, where stage1_settling, with its
+   final reference, reads 0.036 mV. The figure is printed for the crossover's context, and no row
+   or goal holds it.
 
 Converter bench at reltol 1e-3
    Cause: to cut the bench's time by 40%, it once ran at reltol 1e-3; ngspice then stopped with

@@ -284,3 +284,93 @@ stays in ``make rtl-test``.
        records the time of each edge and checks the other signal, so an overlap of zero width
        fails in either order.
      - converter_tb and phase_tb.
+
+Review of the amplify path, the benches and the start
+-----------------------------------------------------
+
+The landed converter was read again with the stage1_settling deck rerun at ss_cold with its
+internal nodes saved and one change at a time, the loop bench at every corner, the whole
+converter started from several inputs, and the comparators against the logic's timing
+constraints. One part of T1 was wrong, as the row says. The covering rows run in CI. A run
+marked recorded is a bench of the recorded-run configuration whose figures were read while
+designing; the recorded runs document does not hold it yet. The review's other findings are not
+in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - residue_settling read 2.06 mV at ss_cold: the 16 um amplify transmission gates near
+       threshold slowed the main closed-loop pole from about 6 to 8.1 ns; 0.3/0.6 um CMFB
+       switches left the refresh capacitors 65 mV behind the outputs into amplify; the
+       stage-2 array was named for the 0.43 mV of memory of the previous sample.
+     - serious
+     - Amplify switches of 4 um NMOS with gates bootstrapped from vcm (0.25 kohm at ss_cold);
+       CMFB switches of 3/6, 1/4 and 1.2/2.4 um, the refresh switches closed whenever amplify is
+       low. The memory was the stage-1 preamp's off state, not the stage-2 array: a PMOS
+       equalises the preamp outputs while the preamp is off, and the stage-2 array is unchanged.
+       The settling error on the new bench is 0.29 mV at ss_cold, 0.03 mV at tt and 0.04 mV at
+       ff_hot while designing.
+     - residue_settling at every corner (1.75 mV at ss_cold on the old design with the new
+       bench); converter_memory, recorded (0.86 mV on the old design, limit 0.3 mV);
+       amplify_switch_stress at every corner.
+   * - T2
+     - opamp_loop at ss_cold read 140.9 degrees at an 89.8 MHz crossover, twice that of tt,
+       because the amplify switch's zero kept the loop within 1.5 dB of unity from 59 to
+       188 MHz.
+     - serious
+     - The bench takes its crossover from the loop table and fails a loop that crosses unity more
+       than once or stays within 3 dB of unity over more than 1.5 octaves; a limit of one octave
+       fails a one-pole loop on rounding. It prints the overshoot of a 300 mV step. The
+       comparator sits on the top plates as in stage 1. The new loop at ss_cold crosses at
+       39.7 MHz against 40.8 MHz at tt, within 3 dB for 1.29 octaves.
+     - opamp_loop at every corner and speed (3.04 octaves at ss_cold on the old design); rows
+       loop_unity_band and loop_step_overshoot with a goal of 10%; tests of measure.loop.
+   * - T3
+     - The settling reference slowed every phase sixteen times, so the top plates floated 500 ns
+       before amplify and lost 0.83 mV at ff_hot; the drift check saw only the second half of
+       amplify.
+     - serious
+     - Only the amplify phase is slowed; the drift is checked before every clock edge over the
+       stretched phase.
+     - settling_reference, recorded: 0.83 mV between the old reference and an amplify-only one
+       slowed 32 times at ff_hot, 0.025 mV for the new one, limit 0.12 mV.
+   * - T4
+     - The notes and the pending reason put what was left of the settling error down to the
+       op-amp's own settling, needing twice its power.
+     - serious
+     - Notes and pending list rewritten from the split of the error (Residue settling at ss_cold
+       in the design notes); residue_settling leaves the pending list.
+     - residue_settling at every corner.
+   * - T14
+     - No transistor run showed the comparators deciding within the 2.2 ns that the logic's
+       constraints give them.
+     - margin
+     - None needed: from the clock at the kit's buffer to the output at the logic's input
+       buffer, 1.12 and 1.16 ns at 1 mV at ss_cold against the 2.0 ns left after the logic's own
+       0.19 ns; the logic's slack is unchanged.
+     - comparator_delay, recorded at three corners.
+   * - T15
+     - The converter's operating point failed at tt for an input of +127 mV ('timestep too
+       small') and converged only by ngspice's transient fallback at others, since every
+       control is low before the logic's first clock edge and the top plates, sum nodes and
+       CMFB capacitors then have no DC path.
+     - serious
+     - reset_n forces sample1, opamp_reset and sample2 to their reset levels at their drivers,
+       so both arrays' top plates sit at vcm and the op-amp in its reset from power-up on; the
+       converter decks hold only the CMFB node, whose path is capacitive by design.
+     - converter_start, recorded: six inputs from -598 to +598 mV at three corners, each
+       converging by gmin stepping, with the codes after the first exact at ss_cold and within
+       one code elsewhere; the old design fails at +127 mV at tt.
+   * - D1
+     - README and datasheet figures predated the amplify-path changes, and five statements claimed
+       more than their runs held.
+     - minor
+     - Figures from the CI run at commit f1a48a0 and ``make power-split``; the statements narrowed.
+     - README, datasheet.

@@ -146,8 +146,9 @@ The settling error is fitted to the five steps against g times each step's ideal
 holds the op-amp's incomplete settling, its slewing and its gain compression together. The
 agreement levels put input k in stage-1 code k with a right residue of -135 + 18 k mV, from
 3.75 mV inside the lowest threshold to 3.75 mV inside the highest. The model converts the same
-levels without noise or mismatch, and ``residue_error_mv`` is the largest difference, with no
-gain or offset fitted.
+levels without noise or mismatch, and ``residue_error_mv`` is the largest difference. The
+settling fit takes the amplifier's offset and gain error from the step runs, since e0 and e1 hold
+them.
 
 Figures
 -------
@@ -158,9 +159,9 @@ the worst of them. DNL and INL are taken from the ramp's transition levels again
 through the first and the last. SNDR counts every bin but DC and the input's.
 
 The figures below come from ``signoff sim signoff/adc.toml model_sndr`` and ``model_agreement``
-at each corner at commit 85a82f5, with the extracted op-amp and bias and the other cells as
-schematics (model against transistors for the agreement). CPU time is the bench's whole time,
-simulation and model.
+at each corner in the CI run at commit f1a48a0, with the extracted op-amp and bias and the other
+cells as schematics (model against transistors for the agreement). CPU time is that of the
+bench's ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -172,52 +173,52 @@ simulation and model.
      - ff_hot
    * - sndr_10msps_db
      - at least 56 dB
-     - 57.01
-     - 56.31
-     - 56.67
+     - 57.05
+     - 57.09
+     - 56.74
    * - sndr_2p5msps_db (stretch)
      - at least 58 dB
-     - 57.03
-     - 57.09
-     - 56.78
+     - 57.10
+     - 57.16
+     - 56.81
    * - dnl_lsb (stretch)
      - at most 0.5 LSB
-     - 0.89
-     - 1.00
-     - 0.86
+     - 0.94
+     - 0.88
+     - 0.84
    * - inl_lsb
      -
      - 0.71
-     - 0.91
-     - 0.75
+     - 0.74
+     - 0.72
    * - sfdr_db
      -
-     - 65.1
+     - 65.0
      - 65.3
-     - 64.8
+     - 65.0
    * - residue_error_mv
      - at most 1.5 mV
-     - 0.21
-     - 0.39
-     - 0.68
+     - 0.31
+     - 0.12
+     - 0.46
    * - model_sndr CPU time
      -
-     - 101 s
-     - 137 s
-     - 131 s
+     - 222 s
+     - 236 s
+     - 206 s
    * - model_agreement CPU time
      -
-     - 248 s
-     - 270 s
-     - 272 s
+     - 468 s
+     - 467 s
+     - 441 s
 
 Seed 3 is the worst draw at every corner. Its 8-unit group of the p side lies 2.0 sigma high and
-its 4-unit group 2.6 sigma low, which gives code 510 a DNL of +0.89 LSB and codes 254 and 766
--0.78 LSB at tt, and 57.8 dB at tt from mismatch alone. Noise alone gives 59.7 dB at tt and 58.6 dB at ss_cold. The stretch rows miss at every
-corner: the DNL on the stage-1 unit's matching and, at ss_cold, on the residue's 1% shortfall,
-which puts a code of about -0.8 LSB wherever a comparator offset moves a stage-1 decision inside
-a stage-2 code; the SNDR at 2.5 MS/s on the same mismatch and noise, which the slower clock does
-not reduce.
+its 4-unit group 2.6 sigma low, which gives code 510 a DNL of +0.94 LSB and codes 254 and 766
+-0.73 and -0.75 LSB at tt. The model on the same run's parameter files gives 57.80 dB at tt for
+seed 3 without noise, and 59.75 dB at tt and 59.83 dB at ss_cold with noise and no mismatch. The
+stretch rows miss at every corner on the stage-1 units' matching: the DNL at the codes where the
+8-unit and 4-unit groups switch, and the SNDR at 2.5 MS/s on the same mismatch and noise, which
+the slower clock does not reduce.
 
 The block runs gave these parameters at 10 MS/s (2.5 MS/s in parentheses where it differs).
 
@@ -233,46 +234,46 @@ The block runs gave these parameters at 10 MS/s (2.5 MS/s in parentheses where i
      - 34.13 fF
      - 28.06 fF
    * - stage-1 top-plate parasitic
-     - 184.7 fF
-     - 184.6 fF
-     - 186.4 fF
+     - 161.7 fF
+     - 161.5 fF
+     - 163.9 fF
    * - sum-node parasitic
-     - 112.7 fF
-     - 103.6 fF
-     - 115.9 fF
+     - 74.0 fF
+     - 75.0 fF
+     - 72.2 fF
    * - stage-2 top-plate parasitic
      - 76.1 fF
      - 78.9 fF
      - 73.2 fF
    * - op-amp DC gain
-     - 68.4 dB (70.6 dB)
-     - 69.2 dB (72.5 dB)
-     - 64.6 dB (65.9 dB)
+     - 69.6 dB (72.5 dB)
+     - 70.6 dB (74.4 dB)
+     - 66.7 dB (68.2 dB)
    * - feedback factor, interstage gain g
-     - 0.135, 0.9972
-     - 0.141, 0.9976
-     - 0.130, 0.9955
+     - 0.145, 0.9977
+     - 0.149, 0.9980
+     - 0.141, 0.9967
    * - settling error e at +150 and -150 mV
-     - -0.15 and -0.01 mV
-     - -1.43 and +1.36 mV
-     - -0.15 and +0.09 mV
+     - -0.28 and -0.16 mV
+     - -0.59 and +0.27 mV
+     - -0.30 and -0.12 mV
    * - settling error e at +300 and -300 mV
-     - -0.27 and +0.11 mV
-     - -2.13 and +2.12 mV
-     - -1.93 and +2.68 mV
+     - -0.31 and -0.07 mV
+     - -0.58 and +0.24 mV
+     - -0.80 and +0.79 mV
    * - residue noise, rms
-     - 565 uV (547 uV)
-     - 547 uV (506 uV)
-     - 687 uV (680 uV)
+     - 557 uV (538 uV)
+     - 480 uV (461 uV)
+     - 685 uV (667 uV)
    * - preamp input noise, rms
-     - 214 uV (222 uV)
-     - 221 uV (219 uV)
-     - 244 uV (255 uV)
+     - 214 uV (221 uV)
+     - 222 uV (219 uV)
+     - 241 uV (251 uV)
 
-The top-plate parasitic is 37% of the sampling capacitance, against the plan's 96 fF for the
-top plate and sum node together: the preamp's 16/0.5 um input pair, the 16 um amplify and short
-gates and the 8 um resets load it. It sets the array's attenuation to 0.73 and, with the sum
-node, a feedback factor of 0.13 to 0.14 against the plan's 0.175.
+The top-plate parasitic is 30 to 37% of the sampling capacitance, against the plan's 96 fF for
+the top plate and sum node together: the preamp's 16/0.5 um input pair, the amplify switches,
+the 16 um short and the 8 um resets load it. It sets the array's attenuation to 0.73 to 0.77
+and, with the sum node, a feedback factor of 0.14 to 0.15 against the plan's 0.175.
 
 Planted fault
 -------------
@@ -280,7 +281,8 @@ Planted fault
 ``tests/faults/feedback_unit_size.patch`` draws the four feedback units of the p side 4.8 um
 square in place of 4.5 um, so the p side's Cf is 14% large and the residue falls 6% short of its
 span. The model reads the units from the netlist, and model_sndr on a patched copy reads
-sndr_10msps at 48.54 dB at tt, 47.79 dB at ss_cold and 48.35 dB at ff_hot.
+sndr_10msps at 48.61 dB at tt and 48.41 dB at ss_cold and ff_hot in the CI run at commit
+f1a48a0.
 
 Plots
 -----

@@ -5,7 +5,9 @@ These runs are too long or too broad for CI. Each is a make target that runs ``s
 configuration in ``records/``, which holds the same corners as the sign-off and the crossings of
 the specification's ranges. A run is recorded here with the design state that it simulated and
 whether the op-amp and bias were schematic or extracted. A run that was not made, or was stopped,
-says so.
+says so. The earlier design is the converter before the bootstrapped amplify switches, the
+op-amp's 20 um loads, booster tops and CMFB switches, the preamp equaliser and the reset drivers.
+The power split and the DC gain at ff_hot_low come from the current design.
 
 Crossings
 ---------
@@ -15,8 +17,10 @@ corners do not reach: ss at -20 C and 1.32 V with wcs passives (ss_cold_high), f
 1.08 V with bcs passives (ff_hot_low), and at 27 C and 1.2 V ff devices with wcs passives (ff_wcs)
 and ss devices with bcs passives (ss_bcs). The comparator, StrongARM and bias figures come from
 the schematic netlists after the op-amp redesign and the input-switch repair. The op-amp figures
-come from opamp_alone at speed 1 on the extracted op-amp and bias of the final design: its DC
+come from opamp_alone at speed 1 on the extracted op-amp and bias of the earlier design: its DC
 gain, its phase margin in the feedback network and its error 7 ticks after a 300 mV residue step.
+The DC gain at ff_hot_low is the current design's, from ``signoff/crossing.toml`` in the CI run at
+commit f1a48a0.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +46,7 @@ gain, its phase margin in the feedback network and its error 7 ticks after a 300
      - 6.74 mV
      - 0.12 us
      - 4.04 uA
-     - 61.5 dB
+     - 62.64 dB
      - 91.8 deg
      - 0.009 mV
    * - ff_wcs
@@ -63,11 +67,12 @@ gain, its phase margin in the feedback network and its error 7 ticks after a 300
      - 0.006 mV
 
 Every block works at every crossing, and every figure holds its row (offset sigma at most 10 mV,
-the plan's 8 mV for the StrongARM, start-up within 5 us, at least 1 uA) except the op-amp's DC
-gain at ff_hot_low and speed 1, 61.5 dB against 62 dB (64.0 dB at speed 0). There the low supply leaves the unboosted
-PMOS cascode and load and the boosters' output device with little drain voltage. That case is
-kept as the one row of ``signoff/crossing.toml`` on opamp_alone, extracted, and stands in the
-pending list with its figure. The design notes record the three attempts at it.
+the plan's 8 mV for the StrongARM, start-up within 5 us, at least 1 uA, 62 dB of gain). The
+earlier design read 61.5 dB of DC gain at ff_hot_low and speed 1, where the low supply left the
+unboosted PMOS cascode and load and the boosters' output device with little drain voltage. That
+case is the one row of ``signoff/crossing.toml`` on opamp_alone, extracted, and the current
+design's 20 um loads and longer booster tops give the gain in the table there, and 65.73 dB at
+speed 0. The design notes record the attempts at it.
 
 Speed toggle
 ------------
@@ -98,7 +103,7 @@ and the code just before each sampling instant.
      - 18
      - 6
      - none
-   * - final design, extracted op-amp and bias, both top-plate shorts
+   * - earlier design, extracted op-amp and bias, both top-plate shorts
      - 3
      - 16
      - 18
@@ -114,7 +119,7 @@ Inputs 3 mV from the fourth-decision thresholds
 
 ``make fourth-decision`` runs stage1_residue with its 16 levels 3 mV from the thresholds of the
 fourth stage-1 decision (odd multiples of 75 mV) in place of 30 mV. A right decision leaves a
-residue of 4 (37.5 - 3) = 138 mV and a wrong one 162 mV. The run used the final design, with the
+residue of 4 (37.5 - 3) = 138 mV and a wrong one 162 mV. The run used the earlier design, with the
 extracted op-amp and bias and both top-plate shorts.
 
 .. list-table::
@@ -150,7 +155,7 @@ which the first stage-1 decision flips (near 0 mV) and the input at which the fo
 75 mV, after up, down and down), on the real array with floating top plates and the logic, after a
 conversion of the opposite sign. The thresholds are referred to the converter's input, so the
 comparator's own offset appears divided by the array's attenuation of about 0.92. The run used the
-final design, with the extracted op-amp and bias and both top-plate shorts.
+earlier design, with the extracted op-amp and bias and both top-plate shorts.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +194,7 @@ Offsets over 200 samples
 ------------------------
 
 ``make offsets`` runs comparator_offset, stage2_offset and opamp_alone over 200 fixed-seed samples
-at ss_cold, with the schematic comparators and the extracted op-amp and bias of the final design,
+at ss_cold, with the schematic comparators and the extracted op-amp and bias of the earlier design,
 and gives the sigmas that the error model will use. The op-amp's input offset is read in its
 feedback network at zero residue, at speed 1.
 
@@ -233,9 +238,8 @@ Supply power by block
 at tt at both speeds, and averages each block's current from vdd over the same 16 conversions
 after the blanking. ``measure.power_split`` finds every element with a terminal on the supply
 node in ngspice's flattened listing and assigns it to its block by instance path, and the run
-fails when the blocks' sum is more than 1% from the supply power. The run used the final design
-with the extracted op-amp and bias, at commit 4ea0d0d (the later commits change comments and
-tests only).
+fails when the blocks' sum is more than 1% from the supply power. The run used the current design
+with the extracted op-amp and bias, at commit f1a48a0.
 
 .. list-table::
    :header-rows: 1
@@ -245,27 +249,27 @@ tests only).
      - 2.5 MS/s
      - Plan
    * - stage1_opamp, with its CMFB and cascode bias
-     - 310.0 uW
-     - 79.5 uW
+     - 311.2 uW
+     - 79.9 uW
      - 200 / 55 uW
    * - stage1_comparator
-     - 169.2 uW
-     - 45.9 uW
+     - 170.2 uW
+     - 46.1 uW
      - 65 / 17 uW
    * - bias, with the currents it sources into the op-amp and preamp
      - 42.3 uW
      - 21.1 uW
      - 30 / 30 uW
-   * - output buffers of the logic (30 sg13g2_buf_4)
-     - 17.0 uW
+   * - output buffers of the logic (30 sg13g2_buf_4 and 3 sg13g2_nand2b_1)
+     - 17.3 uW
      - 4.3 uW
      -
    * - stage1_dac switch drivers
-     - 8.6 uW
-     - 2.2 uW
+     - 9.7 uW
+     - 2.4 uW
      -
    * - stage2_comparator
-     - 5.7 uW
+     - 5.6 uW
      - 1.4 uW
      -
    * - stage2_dac
@@ -277,20 +281,21 @@ tests only).
      - 0.9 uW
      -
    * - sum of the blocks
-     - 560.25 uW
-     - 156.20 uW
+     - 563.74 uW
+     - 157.12 uW
      - 350 / 120 uW
    * - supply power of the same run
-     - 560.25 uW
-     - 156.20 uW
+     - 563.74 uW
+     - 157.12 uW
      -
 
-The sum meets the supply power within 0.0003% at 10 MS/s and 0.00014% at 2.5 MS/s, and the
-totals are converter_ramp's 0.560 and 0.156 mW. The op-amp and the stage-1 comparator take more
+The sum meets the supply power within 0.00002% at 10 MS/s and 0.0003% at 2.5 MS/s, and the
+totals are converter_ramp's 0.564 and 0.157 mW. The op-amp and the stage-1 comparator take more
 than the plan gave them, the op-amp for its 1.5 times larger tail and its boosters, the
-comparator for its preamp. The bench references deliver 1.50 uW at 10 MS/s and 0.38 uW at
-2.5 MS/s together (vrefp 1.94 uA, vrefn -1.85 uA, vcm 0.52 uA at 10 MS/s), which is not supply
-power. Each speed took about 12 minutes on one core.
+comparator for its preamp. The bench references deliver 2.15 uW at 10 MS/s and 0.52 uW at
+2.5 MS/s together, which is not supply power. At 10 MS/s the converter draws 1.86 uA from vrefp,
+-1.90 uA from vrefn and 1.75 uA from vcm on average. Each speed took about 23 minutes on one
+core.
 
 Sine through the converter
 --------------------------
@@ -302,7 +307,7 @@ model_sndr run in the CI run at commit 2304774. The deck records the input at th
 driven sample1 crosses half the supply, 0.28 ns (tt) and 0.32 ns (ss_cold) after the middle of
 tick 3. The held input lags that instant by the tracking time constant of the source and the
 input switches, so ``model.compare`` takes the input held as the source's sine at the phase of
-the codes' own sine, and fits nothing else. The runs used the final design with the extracted
+the codes' own sine, and fits nothing else. The runs used the earlier design with the extracted
 op-amp and bias and the gated logic. Their deck also read the residues, which failed on a syntax
 error and left no figure; that read was removed and the codes come from the same lines.
 

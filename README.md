@@ -32,92 +32,97 @@ each corner and carries the SNDR and DNL rows. The datasheet is `doc/datasheet.r
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of this repository with an
-empty HOME on 2026-12-21, at commit 2304774, which ended with exit 0 24.9 minutes after its first
-make step. `signoff/adc.toml` ended in SIGNOFF OPEN, `signoff/opamp.toml` in SIGNOFF PASS and
-`signoff/crossing.toml` in SIGNOFF OPEN, each failure on the pending list, and every planted fault
-was caught. A second run at commit 9214b6c, which adds the sine comparison, a plot target and
-documents to 2304774, read exactly the same figures and took 29.2 minutes, with every run 15 to 20%
-slower on the same eight cores. The last run, at commit d0de6d3, where CI also runs `make ramp`
-beside the sign-off, read exactly the same figures again and took 29.6 minutes; its ramp at tt and
-10 MS/s took 16.3 minutes on one core, with every code exact and 0.560 mW. The op-amp and the bias generator are drawn, and every bench that holds them simulates
-their extracted netlists (C only): the converter's sign-off the op-amp's extraction with identical
-fingers merged, and `signoff/opamp.toml` Magic's own. The other cells are schematics with
-estimated wire loads. The sign-off labels a transistor row "met on the schematic" because some of
-its cells are schematics.
+empty HOME on 2026-12-22 at commit f1a48a0, which ended with exit 0 55.6 minutes after its first
+make step; the commits after it change documents only. `signoff/adc.toml`, `signoff/opamp.toml`
+and `signoff/crossing.toml` each ended in SIGNOFF PASS, `signoff/pending` lists no row, and every
+planted fault was caught. Its `make ramp` at tt and 10 MS/s took 27.7 minutes on one core, with
+every code exact at levels at code centres and 0.564 mW. The op-amp and the bias generator are
+drawn, and every bench that holds them simulates their extracted netlists (C only): the
+converter's sign-off the op-amp's extraction with identical fingers merged, and
+`signoff/opamp.toml` Magic's own. The other cells are schematics with estimated wire loads. The
+sign-off labels a transistor row "met on the schematic" because some of its cells are schematics.
 
 | Row | Limit | Worst figure | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
-| opamp_dc_gain | at least 62 dB | 64.0 dB | ff_hot, speed 1 | 68.4 dB | extracted | met |
-| opamp_phase_margin | at least 60 deg | 91.6 deg | ff_hot, speed 0 | 95.7 deg | extracted | met |
-| cmfb_phase_margin | at least 45 deg | 99.7 deg | tt, speed 1 | 99.7 deg | extracted | met |
-| residue_settling | at most 1.2 mV | 2.06 mV (ff_hot 0.79 mV) | ss_cold | 0.09 mV | extracted op-amp | missed at ss_cold, pending |
+| opamp_dc_gain | at least 62 dB | 65.6 dB | ff_hot, speed 1 | 69.4 dB | extracted | met |
+| opamp_phase_margin | at least 60 deg | 91.9 deg | tt, speed 0 | 94.6 deg at speed 1 | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 103.6 deg | ff_hot, speed 1 | 104.8 deg | extracted | met |
+| residue_settling | at most 1.2 mV | 0.288 mV (ff_hot 0.036 mV) | ss_cold | 0.031 mV | extracted op-amp | met |
 | comparator_offset | sigma at most 10 mV | 2.83 mV over 30 samples | ss_cold | | schematic | met |
-| residue_range | at most 300 mV | 56.0 mV over 16 samples, no decision error | ss_cold | | transistors | met |
-| ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB, every code exact | every corner | 0.0003 LSB | transistors | met |
-| ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, every code exact | tt | | transistors | met |
-| power_10msps | at most 1.1 mW | 0.560 mW | tt | | transistors | met |
-| power_2p5msps | at most 0.4 mW | 0.156 mW | tt | | transistors | met |
-| bias_startup_time | at most 5 us | 0.30 us | ss_cold, speed 1 | | extracted | met |
+| residue_range | at most 300 mV | 57.9 mV over 16 samples at 16 levels 30 mV from the fourth decision's thresholds, no decision error | ss_cold | | transistors | met |
+| ramp_linearity_10msps | at most 1.5 LSB | 0.0003 LSB, levels at code centres, every code exact | every corner | 0.0003 LSB | transistors | met |
+| ramp_linearity_2p5msps | at most 1.5 LSB | 0.0003 LSB, levels at code centres, every code exact | tt | | transistors | met |
+| power_10msps | at most 1.1 mW | 0.564 mW | tt | | transistors | met |
+| power_2p5msps | at most 0.4 mW | 0.157 mW | tt | | transistors | met |
+| bias_startup_time | at most 5 us | 0.30 us | ss_cold, speed 1 | 0.14 us | extracted | met |
 | bias_started | at least 1 uA | 1.96 uA | ss_cold, speed 0 | | extracted | met |
-| sndr_10msps | at least 56 dB | 56.31 dB | ss_cold | 57.01 dB | model | met |
-| model_agreement | at most 1.5 mV | 0.68 mV | ff_hot | 0.21 mV | model against transistors | met |
-| dnl (stretch) | at most 0.5 LSB | 1.00 LSB | ss_cold | 0.89 LSB | model | missed, printed |
-| sndr_2p5msps (stretch) | at least 58 dB | 56.78 dB | ff_hot | 57.03 dB | model | missed, printed |
+| sndr_10msps | at least 56 dB | 56.74 dB | ff_hot | 57.05 dB | model | met |
+| model_agreement | at most 1.5 mV | 0.46 mV | ff_hot | 0.31 mV | model against transistors | met |
+| dnl (stretch) | at most 0.5 LSB | 0.94 LSB | tt | 0.94 LSB | model | missed, printed |
+| sndr_2p5msps (stretch) | at least 58 dB | 56.81 dB | ff_hot | 57.10 dB | model | missed, printed |
 | logic_bench_failures, logic_bench_coverage | 0, at least 1000 | 0 of 1206 conversions | RTL in Icarus | | RTL | met |
 | logic_reset_unknowns, logic_reset_cycles | 0 bits, at least 32 | 0 bits over 203 cycles | RTL in Icarus | | RTL | met |
 | logic_route_violations | 0 | 0 | stock flow | | routed logic | met |
 | setup and hold slack, slow, 5% derate | at least 0 ns | 0.059 and 0.311 ns | slow Liberty | | routed logic | met |
 | setup and hold slack, fast, 5% derate | at least 0 ns | 0.501 and 0.099 ns | fast Liberty | | routed logic | met |
-| goals on transistor and logic power | 0.6 and 0.5 mW at 10 MS/s, 0.2 and 0.2 mW at 2.5 MS/s | 0.560 and 0.327 mW, 0.156 and 0.082 mW | tt | | transistors, routed logic | met |
-| goals on their sums | 1.1 and 0.4 mW | 0.888 and 0.238 mW | tt | | | met |
-| goal on residue_range, every sample | below 150 mV | 56.0 mV | ss_cold | | transistors | met |
+| goals on transistor and logic power | 0.6 and 0.5 mW at 10 MS/s, 0.2 and 0.2 mW at 2.5 MS/s | 0.564 and 0.327 mW, 0.157 and 0.082 mW | tt | | transistors, routed logic | met |
+| goals on their sums | 1.1 and 0.4 mW | 0.891 and 0.239 mW | tt | | | met |
+| goal on residue_range, every sample, at the row's levels only | below 150 mV | 57.9 mV | ss_cold | | transistors | met |
 | goals on ramp gain and offset | 0.95 to 1.05, 16 LSB | gain 1.000, offset 0.0000 LSB | every corner | | transistors | met |
 | goal on input-switch stress | at most 1.32 V | 1.32 V | ff_hot | 1.20 V | schematic | met |
-| goal on input-switch third harmonic | below -74 dBc | -106.3 dBc | ss_cold | -119.0 dBc | schematic | met |
-| goal on the booster loops' phase margin | at least 60 deg | 70.2 deg | ss_cold, speed 1 | | extracted | met |
-| op-amp alone, phase margin and step error (`signoff/opamp.toml`) | 60 deg, 1.2 mV | 90.7 deg, 0.50 mV | tt at speed 0, ss_cold | | extracted | met |
-| op-amp gain at ff, 85 C, 1.08 V (`signoff/crossing.toml`) | at least 62 dB | 61.5 dB (64.0 dB at speed 0) | speed 1 | | extracted | missed, pending |
+| goal on input-switch third harmonic | below -74 dBc | -107.1 dBc | ss_cold | -118.2 dBc | schematic | met |
+| goal on amplify-switch stress | at most 1.32 V | 1.32 V | ff_hot | 1.20 V | schematic | met |
+| goal on the booster loops' phase margin | at least 60 deg | 69.3 deg | ss_cold, speed 1 | 71.7 deg | extracted | met |
+| loop_unity_band (stretch) | at most 1.5 octaves | 1.29 octaves | ss_cold, speed 1 | 0.98 octaves | extracted | met |
+| goal on loop_step_overshoot | at most 10% | 0% | every corner | 0% | extracted | met |
+| op-amp alone, phase margin and step error (`signoff/opamp.toml`) | 60 deg, 1.2 mV | 90.3 deg, 0.088 mV | tt at speed 0, ss_cold | 90.5 deg, 0.016 mV | extracted | met |
+| op-amp gain at ff, 85 C, 1.08 V (`signoff/crossing.toml`) | at least 62 dB | 62.64 dB (65.73 dB at speed 0) | speed 1 | | extracted | met |
+
+The goal on residue_range holds at the row's levels only. Near a stage-1 threshold a right
+decision already leaves 150 mV before offsets, so the goal fails there.
 
 The op-amp rows hold on the schematic too, in `make opamp-schematic` of the same run: worst gain
-64.0 dB, phase margin 90.8 degrees, CMFB margin 94.7 degrees, booster margin 63.9 degrees and
-step error alone 0.40 mV. The planted faults, all caught in that run, are the bias generator
+66.1 dB, phase margin 91.6 degrees, CMFB margin 97.7 degrees, booster margin 63.2 degrees and
+step error alone 0.052 mV. The planted faults, all caught in that run, are the bias generator
 without its start-up device (schematic and layout, caught by bias_started), the op-amp layout
 without the TopVia1 of its CMFB capacitors' top plates (caught by LVS in `signoff/opamp.toml`),
 the p-side feedback units of stage 1 drawn 4.8 um in place of 4.5 um (caught by sndr_10msps in the
-model, 47.8 to 48.5 dB), the reset and amplify edges swapped in the RTL, and the upper clip of the
-output code left out of the RTL (caught by the logic bench).
+model, 48.41 to 48.61 dB), the reset and amplify edges swapped in the RTL, and the upper clip of
+the output code left out of the RTL (caught by the logic bench).
 
 ![codes against input at tt, 10 MS/s](doc/ramp_tt.png)
 
-The plot shows the 16 codes of a converter_ramp run at tt and 10 MS/s against the ideal code of
-each level; every code is exact at both speeds in the CI run above. `measure/ramp_plot.py` made
-it, and `make ramp` makes it anew in `build/`.
+The plot shows the 16 codes of the `make ramp` run above at tt and 10 MS/s against the ideal code
+of each level, with the levels at code centres; every code is exact in every ramp run of that
+CI run. `measure/ramp_plot.py` made it, and `make ramp` makes it anew in `build/`.
 
 Wall time of each bench's runs in that CI run, which is the CPU time of one core for the
 single-threaded ngspice runs of the converter's sign-off:
 
 | Bench | Configuration | Runs | Wall minutes, summed | Longest run, minutes |
 |---|---|---|---|---|
-| stage1_residue | adc | 16 | 53.5 | 3.8 |
-| converter_ramp | adc | 4 | 52.4 | 13.5 |
-| stage1_settling | adc | 3 | 17.3 | 6.2 |
-| opamp_loop | adc | 6 | 7.1 | 1.2 |
-| input_switch_linearity | adc | 3 | 6.4 | 2.2 |
-| input_switch_stress | adc | 3 | 5.2 | 1.8 |
-| comparator_offset | adc | 30 | 4.0 | 0.2 |
-| bias_startup | adc | 6 | 1.7 | 0.3 |
-| model_agreement, command | adc | 3 | 11.5 | 4.2 |
-| model_sndr, command, up to three ngspice runs at once | adc | 3 | 4.4 | 1.6 |
-| logic_flow, logic_bench, logic_reset, commands | adc | 3 | 2.2 | 2.0 |
-| opamp_alone | opamp | 6 | 35.5, at lower priority | 11.0 |
-| all in `signoff/adc.toml` | | 80 | 165.6 | |
+| stage1_residue | adc | 16 | 121.3 | 8.4 |
+| converter_ramp | adc | 4 | 103.9 | 26.3 |
+| stage1_settling | adc | 3 | 29.7 | 10.2 |
+| opamp_loop | adc | 6 | 22.3 | 5.3 |
+| amplify_switch_stress | adc | 3 | 17.2 | 6.0 |
+| input_switch_linearity | adc | 3 | 12.8 | 4.6 |
+| input_switch_stress | adc | 3 | 9.8 | 3.4 |
+| comparator_offset | adc | 30 | 6.4 | 0.3 |
+| bias_startup | adc | 6 | 4.0 | 0.9 |
+| model_agreement, command | adc | 3 | 20.3 | 7.0 |
+| model_sndr, command, up to three ngspice runs at once | adc | 3 | 7.9 | 3.0 |
+| logic_flow, logic_bench, logic_reset, commands | adc | 3 | 4.2 | 3.7 |
+| opamp_alone | opamp | 6 | 77.4, at lower priority | 21.3 |
+| all in `signoff/adc.toml` | | 83 | 359.9 | |
 
-The sign-off of `signoff/adc.toml` takes all eight cores and ended after 24.5 minutes. The RTL
+The sign-off of `signoff/adc.toml` takes all eight cores and ended after 54.9 minutes. The RTL
 tests, the other two sign-offs and `make opamp-schematic` run beside it at a lower priority, in
 the cycles that it leaves, so their wall times are longer than their CPU times. The sign-off
 starts its runs in the order of the specification's rows, so the four ramp runs, the longest,
-start after the sixteen residue samples, about 9 minutes in, and end its rows; the planted faults
-follow in 1.5 minutes. CI prints its wall time and the sign-offs' part of this table at every run.
+start after the sixteen residue samples, about 20 minutes in, and end its rows after 46.7
+minutes; the planted faults follow in 8.1 minutes. CI prints its wall time and the sign-offs'
+part of this table at every run. This run took longer than the 30 minutes that CI aims at.
 
 ## Layout
 
@@ -125,16 +130,17 @@ The op-amp with its CMFB capacitors and switches, and the bias generator, are dr
 Tcl scripts in `layout/`, which place the kit's devices through its generators and wire them by
 hand with the procedures of `layout/devices.tcl`. The input pair is one common-centroid device
 of 16 fingers with a dummy at each end, the PMOS loads are common-centroid over two rows, the
-cascodes are interdigitated in pairs, and the four CMFB capacitors form a 2 by 2 common-centroid
-block. `signoff/opamp.toml` holds both cells to zero DRC errors in the kit's KLayout deck, an LVS
-match and the op-amp's rows on Magic's extracted netlists. `make merged` writes the op-amp's
-extraction with identical fingers merged into one device with m (78 devices in place of 290),
+cascodes are interdigitated in pairs, the four CMFB capacitors form a 2 by 2 common-centroid
+block, and each PMOS row taller than 10 um has a second n-well tap strip above it.
+`signoff/opamp.toml` holds both cells to zero DRC errors in the kit's KLayout deck, an LVS match
+and the op-amp's rows on Magic's extracted netlists. `make merged` writes the op-amp's
+extraction with identical fingers merged into one device with m (82 devices in place of 290),
 which the converter's sign-off and the recorded runs simulate, since it reads the same figures and
 runs a fifth faster.
 
 | Cell | Size | Area |
 |---|---|---|
-| stage1_opamp | 42.0 x 176.3 um | 7404 um2 |
+| stage1_opamp | 42.0 x 205.3 um | 8622 um2 |
 | bias | 45.8 x 29.9 um | 1366 um2 |
 
 ![stage-1 op-amp layout](doc/layout_stage1_opamp.png) ![bias generator layout](doc/layout_bias.png)
@@ -161,7 +167,7 @@ and `signoff` on the path, the kit in `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt and 10 MS/s, prints the codes, the fit error and the supply power, and writes `build/ramp_tt_10msps.png` (about 16 minutes on one core beside the sign-off) |
+| `make ramp` | Converts a 16-level full-scale ramp with the whole converter at tt and 10 MS/s, prints the codes, the fit error and the supply power, and writes `build/ramp_tt_10msps.png` (about 28 minutes on one core beside the sign-off) |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, the converter's on eight cores, with the RTL tests and the other configurations beside it at a lower priority |
 
 CI runs `make ramp` on one core beside `make test`. The 2.5 MS/s ramp and the other corners are
